@@ -1,0 +1,48 @@
+# ---------------------------------------------------------------------------
+# spectrum.py  single-bin DFT and harmonic distortion
+# ---------------------------------------------------------------------------
+import numpy as np
+
+from .waves import MeasurementError
+
+
+def resample(t, y, t0, t1, points):
+    """Uniform samples of y on [t0, t1) by linear interpolation of a transient."""
+    if t0 < t[0] - 1e-15 or t1 > t[-1] + 1e-15 or t1 <= t0:
+        raise MeasurementError(f"window {t0:g}..{t1:g} s outside the run {t[0]:g}..{t[-1]:g} s")
+    grid = t0 + (t1 - t0) * np.arange(points) / points
+    return grid, np.interp(grid, t, y)
+
+
+def tone(t, y, freq, t0, t1, detrend=True, points=4096):
+    """Complex amplitude (peak) of y at freq over [t0, t1), an integer number of periods.
+
+    With detrend a straight line fitted over the window is removed first, so a slow
+    drift of the DC level does not leak into the bin.
+    Returns (amplitude, mean) where mean is the window's DC level.
+    """
+    periods = (t1 - t0) * freq
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise MeasurementError(f"window of {periods:g} periods: use a whole number")
+    grid, samples = resample(t, y, t0, t1, points)
+    mean = float(np.mean(samples))
+    if detrend:
+        slope, intercept = np.polyfit(grid - t0, samples, 1)
+        samples = samples - (slope * (grid - t0) + intercept)
+    else:
+        samples = samples - mean
+    phase = np.exp(-2j * np.pi * freq * (grid - t0))
+    return 2.0 * np.mean(samples * phase), mean
+
+
+def harmonics(t, y, freq, t0, t1, orders=(1, 2, 3), points=8192):
+    """Peak amplitudes of the given harmonics over a whole number of periods."""
+    return {n: abs(tone(t, y, n * freq, t0, t1, detrend=False, points=points)[0])
+            for n in orders}
+
+
+def hd3_dbc(t, y, freq, t0, t1):
+    amps = harmonics(t, y, freq, t0, t1)
+    if amps[1] <= 0:
+        raise MeasurementError("no fundamental")
+    return 20 * np.log10(max(amps[3], 1e-30) / amps[1]), amps[1]
