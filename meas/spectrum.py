@@ -17,8 +17,8 @@ def resample(t, y, t0, t1, points):
 def tone(t, y, freq, t0, t1, detrend=True, points=4096):
     """Complex amplitude (peak) of y at freq over [t0, t1), an integer number of periods.
 
-    With detrend a straight line fitted over the window is removed first, so a slow
-    drift of the DC level does not leak into the bin.
+    With detrend, a straight line is fitted together with the tone (least squares), so a
+    slow drift of the DC level neither leaks into the bin nor takes part of the tone.
     Returns (amplitude, mean) where mean is the window's DC level.
     """
     periods = (t1 - t0) * freq
@@ -26,13 +26,13 @@ def tone(t, y, freq, t0, t1, detrend=True, points=4096):
         raise MeasurementError(f"window of {periods:g} periods: use a whole number")
     grid, samples = resample(t, y, t0, t1, points)
     mean = float(np.mean(samples))
+    phase = 2 * np.pi * freq * (grid - t0)
     if detrend:
-        slope, intercept = np.polyfit(grid - t0, samples, 1)
-        samples = samples - (slope * (grid - t0) + intercept)
-    else:
-        samples = samples - mean
-    phase = np.exp(-2j * np.pi * freq * (grid - t0))
-    return 2.0 * np.mean(samples * phase), mean
+        basis = np.column_stack([np.ones_like(grid), (grid - t0) / (t1 - t0),
+                                 np.cos(phase), np.sin(phase)])
+        coef = np.linalg.lstsq(basis, samples, rcond=None)[0]
+        return complex(coef[2], -coef[3]), mean
+    return 2.0 * np.mean((samples - mean) * np.exp(-1j * phase)), mean
 
 
 def harmonics(t, y, freq, t0, t1, orders=(1, 2, 3), points=8192):

@@ -33,7 +33,7 @@ def final_value(t, y, span):
     if span <= 0 or t[-1] - t[0] < span:
         raise MeasurementError("span longer than the run")
     keep = t >= t[-1] - span
-    return float(np.trapz(y[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
+    return float(np.sum((y[keep][1:] + y[keep][:-1]) * np.diff(t[keep])) / 2 / (t[keep][-1] - t[keep][0]))
 
 
 def crossing(t, y, level, rising=True):
