@@ -22,13 +22,13 @@ xstage2 VDD VSS S1P S1N OUTP OUTN VCM IB_OA2 IB_GM2
 + FAST HOLD pga_stage rt=40k gm=0.345m
 
 * routing
-xw_s1p   S1P    VSS cparasitic c=12f
-xw_s1n   S1N    VSS cparasitic c=12f
-xw_vcm   VCM    VSS cparasitic c=20f
-xw_ib1   IB_OA1 VSS cparasitic c=10f
-xw_ib2   IB_OA2 VSS cparasitic c=15f
-xw_ib3   IB_GM1 VSS cparasitic c=10f
-xw_ib4   IB_GM2 VSS cparasitic c=15f
-xw_fast  FAST   VSS cparasitic c=10f
-xw_hold  HOLD   VSS cparasitic c=10f
+cw_s1p   S1P    VSS 12f
+cw_s1n   S1N    VSS 12f
+cw_vcm   VCM    VSS 20f
+cw_ib1   IB_OA1 VSS 10f
+cw_ib2   IB_OA2 VSS 15f
+cw_ib3   IB_GM1 VSS 10f
+cw_ib4   IB_GM2 VSS 15f
+cw_fast  FAST   VSS 10f
+cw_hold  HOLD   VSS 10f
 .ends driftcancel

@@ -47,19 +47,19 @@ xrd0 VCM    VSS   VSS rppd w=2u l=154u b=0
 xcvcm VCM   VSS cap_cmim w=50u l=50u
 
 * wire loads
-xcw_ibias  IBIAS  VSS cparasitic c=3f
-xcw_vbc    vbc    VSS cparasitic c=5f
-xcw_vbn    vbn    VSS cparasitic c=5f
-xcw_xr0    xr0    VSS cparasitic c=1f
-xcw_xo1    xo1    VSS cparasitic c=1f
-xcw_xo2    xo2    VSS cparasitic c=1f
-xcw_xo3    xo3    VSS cparasitic c=1f
-xcw_xo4    xo4    VSS cparasitic c=1f
-xcw_iboa1  IB_OA1 VSS cparasitic c=5f
-xcw_iboa2  IB_OA2 VSS cparasitic c=5f
-xcw_ibgm1  IB_GM1 VSS cparasitic c=5f
-xcw_ibgm2  IB_GM2 VSS cparasitic c=5f
-xcw_vmid   vmid   VSS cparasitic c=2f
-xcw_vcm    VCM    VSS cparasitic c=5f
+cw_ibias  IBIAS  VSS 3f
+cw_vbc    vbc    VSS 5f
+cw_vbn    vbn    VSS 5f
+cw_xr0    xr0    VSS 1f
+cw_xo1    xo1    VSS 1f
+cw_xo2    xo2    VSS 1f
+cw_xo3    xo3    VSS 1f
+cw_xo4    xo4    VSS 1f
+cw_iboa1  IB_OA1 VSS 5f
+cw_iboa2  IB_OA2 VSS 5f
+cw_ibgm1  IB_GM1 VSS 5f
+cw_ibgm2  IB_GM2 VSS 5f
+cw_vmid   vmid   VSS 2f
+cw_vcm    VCM    VSS 5f
 
 .ends pga_bias

@@ -17,10 +17,10 @@ xfilter VDD VSS OUTP OUTN LPP LPN FAST HOLD pga_dcoc_filter
 xgm     VDD VSS LPP LPN VGP VGN IB_GM VCM pga_gm gm={gm}
 
 * routing between the blocks
-xw_vgp  VGP  VSS cparasitic c=6f
-xw_vgn  VGN  VSS cparasitic c=6f
-xw_lpp  LPP  VSS cparasitic c=4f
-xw_lpn  LPN  VSS cparasitic c=4f
-xw_outp OUTP VSS cparasitic c=8f
-xw_outn OUTN VSS cparasitic c=8f
+cw_vgp  VGP  VSS 6f
+cw_vgn  VGN  VSS 6f
+cw_lpp  LPP  VSS 4f
+cw_lpn  LPN  VSS 4f
+cw_outp OUTP VSS 8f
+cw_outn OUTN VSS 8f
 .ends pga_stage

@@ -1,0 +1,98 @@
+# ---------------------------------------------------------------------------
+# post.py  figures of the transient benches from their wrdata files
+# ---------------------------------------------------------------------------
+"""Post scripts of the transient benches.
+
+    python3 -m meas.post hd3 RUNDIR
+    python3 -m meas.post settle RUNDIR --t0 2e-6
+    python3 -m meas.post function RUNDIR --codes 0 6 12 18 24 --windows 8e-6 20e-6 ...
+"""
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from .gain import gain_error
+from .spectrum import hd3_dbc, tone
+from .timing import final_value, settle_time
+from .waves import MeasurementError, figure, read_wrdata
+
+TONE_HZ = 1e6
+
+
+def run_dir(path):
+    path = path or os.environ.get("SIGNOFF_DIR", "")
+    if not path or not os.path.isdir(path):
+        raise MeasurementError(f"run folder {path!r} missing")
+    return path
+
+
+def hd3(args):
+    t, w = read_wrdata(os.path.join(run_dir(args.dir), "hd3.wrdata"), ["out", "pins"])
+    end = 8 * np.floor(t[-1] * TONE_HZ / 8 + 1e-6) / TONE_HZ
+    start = end - 4 / TONE_HZ
+    if start < t[0]:
+        raise MeasurementError("run shorter than four periods")
+    value, fundamental = hd3_dbc(t, w["out"], TONE_HZ, start, end)
+    return [figure("hd3_dbc", value), figure("vout_ppd", 2 * fundamental)]
+
+
+def settle(args):
+    t, w = read_wrdata(os.path.join(run_dir(args.dir), "settle.wrdata"), ["out", "pins"])
+    final = final_value(t, w["out"], args.span)
+    pins = final_value(t, w["pins"], args.span)
+    value = settle_time(t, w["out"], args.t0, args.tol, final)
+    return [figure("settle_us", value * 1e6), figure("vout_final_mv", final * 1e3),
+            figure("vin_pins_mv", pins * 1e3)]
+
+
+def function(args):
+    if len(args.codes) != len(args.windows) or not args.codes:
+        raise MeasurementError("one window start per code")
+    t, w = read_wrdata(os.path.join(run_dir(args.dir), "function.wrdata"), ["out", "pins"])
+    gains, dc_levels, lines = [], [], []
+    for code, start in zip(args.codes, args.windows):
+        stop = start + args.length
+        out, out_dc = tone(t, w["out"], TONE_HZ, start, stop)
+        pins, _ = tone(t, w["pins"], TONE_HZ, start, stop)
+        if abs(pins) <= 0:
+            raise MeasurementError(f"code {code}: no input tone")
+        gain = 20 * np.log10(abs(out) / abs(pins))
+        gains.append(gain)
+        dc_levels.append(abs(out_dc))
+        lines.append(figure(f"gain_c{code}_db", gain))
+    worst, _ = gain_error(gains, args.codes)
+    lines.append(figure("gain_err_db", worst))
+    lines.append(figure("handover_mv", max(dc_levels) * 1e3))
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    sub = parser.add_subparsers(dest="what", required=True)
+    p = sub.add_parser("hd3")
+    p.add_argument("dir", nargs="?")
+    p = sub.add_parser("settle")
+    p.add_argument("dir", nargs="?")
+    p.add_argument("--t0", type=float, required=True)
+    p.add_argument("--tol", type=float, default=0.02)
+    p.add_argument("--span", type=float, default=0.5e-6)
+    p = sub.add_parser("function")
+    p.add_argument("dir", nargs="?")
+    p.add_argument("--codes", type=int, nargs="+", required=True)
+    p.add_argument("--windows", type=float, nargs="+", required=True)
+    p.add_argument("--length", type=float, default=2e-6)
+    args = parser.parse_args(argv)
+    try:
+        lines = {"hd3": hd3, "settle": settle, "function": function}[args.what](args)
+    except MeasurementError as err:
+        print(f"ERROR: {err}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
