@@ -5,7 +5,7 @@ hd3
 
 .include $ROOT/ip/pga_stage.spice
 .include $ROOT/ip/driftcancel.spice
-.include $ROOT/ip/dc_seq_cosim.spice
+.include $ROOT/build/ties/code24.spice
 
 * supply and bias current
 vdd   VDD   0 {vdd}
@@ -44,12 +44,12 @@ vf2   FASTCNT2 0 0
 vf1   FASTCNT1 0 0
 vf0   FASTCNT0 0 0
 
-* sequencer
+* sequencer outputs at code 24, held by tie cells
 xlogic VDD 0 CLK RSTN GAIN4 GAIN3 GAIN2 GAIN1 GAIN0 TEST
 + FASTCNT7 FASTCNT6 FASTCNT5 FASTCNT4 FASTCNT3 FASTCNT2 FASTCNT1 FASTCNT0
 + SEL1_0 SEL1_1 SEL1_2 SEL1_3 SEL1_4 SEL1_5 SEL1_6 SEL1_7 SEL1_8 SEL1_9 SEL1_10 SEL1_11 SEL1_12
 + SEL2_0 SEL2_1 SEL2_2 SEL2_3 SEL2_4 SEL2_5 SEL2_6 SEL2_7 SEL2_8 SEL2_9 SEL2_10 SEL2_11 SEL2_12
-+ FAST HOLD dc_seq_logic
++ FAST HOLD dc_seq_ties
 
 * the PGA
 xdut  VDD 0 INP INN OUTP OUTN IBIAS VCM

@@ -6,6 +6,7 @@
     python3 -m meas.post hd3 RUNDIR
     python3 -m meas.post settle RUNDIR --t0 2e-6
     python3 -m meas.post function RUNDIR --codes 0 6 12 18 24 --windows 8e-6 20e-6 ...
+    python3 -m meas.post startup RUNDIR
 """
 import argparse
 import os
@@ -15,7 +16,7 @@ import numpy as np
 
 from .gain import gain_error
 from .spectrum import hd3_dbc, tone
-from .timing import final_value, settle_time
+from .timing import crossing, final_value, settle_time
 from .waves import MeasurementError, figure, read_wrdata
 
 TONE_HZ = 1e6
@@ -68,6 +69,20 @@ def function(args):
     return lines
 
 
+def startup(args):
+    folder = run_dir(args.dir)
+    worst = []
+    for name in ("startup0", "startup12"):
+        t, w = read_wrdata(os.path.join(folder, name + ".wrdata"), ["dm", "cm", "vdd"])
+        vdd = final_value(t, w["vdd"], args.span)
+        t90 = crossing(t, w["vdd"], 0.9 * vdd)
+        times = [settle_time(t, w[key], t90, args.tol, final_value(t, w[key], args.span))
+                 for key in ("dm", "cm")]
+        worst.append(max(times))
+    return [figure("t_start_c0_us", worst[0] * 1e6), figure("t_start_c12_us", worst[1] * 1e6),
+            figure("t_start_us", max(worst) * 1e6)]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -84,9 +99,14 @@ def main(argv=None):
     p.add_argument("--codes", type=int, nargs="+", required=True)
     p.add_argument("--windows", type=float, nargs="+", required=True)
     p.add_argument("--length", type=float, default=2e-6)
+    p = sub.add_parser("startup")
+    p.add_argument("dir", nargs="?")
+    p.add_argument("--tol", type=float, default=0.02)
+    p.add_argument("--span", type=float, default=2e-6)
     args = parser.parse_args(argv)
     try:
-        lines = {"hd3": hd3, "settle": settle, "function": function}[args.what](args)
+        lines = {"hd3": hd3, "settle": settle, "function": function,
+                 "startup": startup}[args.what](args)
     except MeasurementError as err:
         print(f"ERROR: {err}", file=sys.stderr)
         return 1

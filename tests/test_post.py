@@ -88,3 +88,25 @@ def test_settle_never(tmp_path):
     out = 0.1 * np.sin(2 * np.pi * F * t)
     write(tmp_path / "settle.wrdata", t, out, out)
     assert main(["settle", str(tmp_path), "--t0", "2e-6"]) == 1
+
+
+def write_startup(path, tau):
+    t = np.linspace(0, 30e-6, 6001)
+    vdd = np.minimum(t / 10e-6, 1.0) * 1.2
+    dm = np.where(t < 9e-6, 0.5, 0.5 * np.exp(-(t - 9e-6) / tau))
+    cm = np.zeros_like(t)
+    np.savetxt(path, np.column_stack([t, dm, t, cm, t, vdd]))
+
+
+@pytest.mark.parametrize("taus", [(1e-6, 2e-6), (2e-6, 1e-6)])
+def test_startup_worst_in_both_orders(tmp_path, capsys, taus):
+    write_startup(tmp_path / "startup0.wrdata", taus[0])
+    write_startup(tmp_path / "startup12.wrdata", taus[1])
+    assert main(["startup", str(tmp_path)]) == 0
+    got = figures(capsys)
+    assert got["t_start_us"] == pytest.approx(2.0 * np.log(25), rel=0.01)
+
+
+def test_startup_missing(tmp_path):
+    write_startup(tmp_path / "startup0.wrdata", 1e-6)
+    assert main(["startup", str(tmp_path)]) == 1

@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# ac.py  gain of every code at 1 MHz and 48 dB bandwidth
+# ---------------------------------------------------------------------------
+import os
+import sys
+
+import numpy as np
+
+from decks import (DUT, LOAD, SUPPLY, MeasurementError, header, logic, run, source,
+                   static_pins, ties_file)
+from meas.gain import step_error, upper_3db
+from meas.waves import figure, read_wrdata
+
+TAPS = ("let vhalf = v(VDD)/2\n"
+        + "".join(f"let t1_{k} = v(SEL1_{k}) gt vhalf\nlet t2_{k} = v(SEL2_{k}) gt vhalf\n"
+                  for k in range(13))
+        + "let taps1 = " + " + ".join(f"t1_{k}" for k in range(13)) + "\n"
+        + "let taps2 = " + " + ".join(f"t2_{k}" for k in range(13)) + "\n")
+
+
+def deck(code, ties, sweep):
+    analysis = "ac dec 20 1k 1g" if sweep else "ac lin 1 1meg 1meg"
+    return f"""ac at code {code}
+{header()}.include {ties}
+
+{SUPPLY}
+{source()}
+{LOAD}
+{static_pins(code)}
+{logic("dc_seq_ties")}
+{DUT}
+.control
+op
+{TAPS}print taps1 taps2
+if (taps1 ne 1) or (taps2 ne 1)
+  echo "ERROR: taps"
+  quit 1
+end
+{analysis}
+let gain = abs((v(OUTP) - v(OUTN)) / (v(INP) - v(INN)))
+wrdata gain.wrdata gain
+.endc
+.end
+"""
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    gains, lines = [], []
+    try:
+        for code in range(25):
+            run_dir = os.path.join(folder, f"code{code}")
+            os.makedirs(run_dir, exist_ok=True)
+            ties = ties_file(run_dir, code)
+            run(run_dir, "ac", deck(code, ties, sweep=False))
+            freq, wave = read_wrdata(os.path.join(run_dir, "gain.wrdata"), ["gain"])
+            if freq.size != 1 or abs(freq[0] - 1e6) > 1:
+                raise MeasurementError(f"code {code}: no single point at 1 MHz")
+            gains.append(20 * np.log10(wave["gain"][0]))
+            lines.append(figure(f"gain_c{code}_db", gains[-1]))
+        worst, step = step_error(gains)
+        lines += [figure("step_err_db", worst), figure("worst_step_from_code", step),
+                  figure("gain_err_c24_db", gains[24] - 48.0)]
+        run_dir = os.path.join(folder, "sweep24")
+        os.makedirs(run_dir, exist_ok=True)
+        run(run_dir, "ac", deck(24, ties_file(run_dir, 24), sweep=True))
+        freq, wave = read_wrdata(os.path.join(run_dir, "gain.wrdata"), ["gain"])
+        lines.append(figure("bw48_mhz", upper_3db(freq, 20 * np.log10(wave["gain"]), 1e6) / 1e6))
+    except (MeasurementError, OSError) as err:
+        print(f"ERROR: {err}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

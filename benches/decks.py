@@ -1,0 +1,102 @@
+# ---------------------------------------------------------------------------
+# decks.py  deck pieces and ngspice runs for the scripted benches
+# ---------------------------------------------------------------------------
+import os
+import pathlib
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tools"))
+
+import seq_ties  # noqa: E402
+from meas.waves import MeasurementError  # noqa: E402
+
+SEL1 = " ".join(f"SEL1_{k}" for k in range(13))
+SEL2 = " ".join(f"SEL2_{k}" for k in range(13))
+GAIN = " ".join(f"GAIN{k}" for k in range(4, -1, -1))
+FASTCNT = " ".join(f"FASTCNT{k}" for k in range(7, -1, -1))
+
+SUPPLY = """* supply and bias current
+vdd   VDD   0 {vdd}
+iib   IBIAS 0 10u
+rib   IBIAS 0 10meg
+cib   IBIAS 0 1p
+"""
+
+LOAD = """* load, 2 k per side to a floating centre
+rlp   OUTP  LDC 2k
+rln   OUTN  LDC 2k
+clp   OUTP  0   100f
+cln   OUTN  0   100f
+"""
+
+DUT = f"""* the PGA
+xdut  VDD 0 INP INN OUTP OUTN IBIAS VCM
++ {SEL1}
++ {SEL2}
++ FAST HOLD driftcancel
+"""
+
+
+def source(tran=""):
+    tail = f" {tran}" if tran else ""
+    return f"""* source, 1 k per side, common mode VDD/3
+vcmi  CMI   0   {{vdd/3}}
+vsp   SP    CMI dc 0 ac 0.5{tail}
+vsn   CMI   SN  dc 0 ac 0.5{tail}
+rsp   SP    INP 1k
+rsn   SN    INN 1k
+"""
+
+
+def logic(cell, extra=""):
+    return f"""* sequencer
+xlogic VDD 0 CLK RSTN {GAIN} TEST
++ {FASTCNT}
++ {SEL1}
++ {SEL2}
++ FAST HOLD {cell}{extra}
+"""
+
+
+def static_pins(code):
+    lines = ["* logic pins, reset held", "vclk  CLK   0 0", "vrstn RSTN  0 0"]
+    lines += [f"vg{k}   GAIN{k} 0 " + ("{vdd}" if (code >> k) & 1 else "0") for k in range(4, -1, -1)]
+    lines += ["vtest TEST  0 0"] + [f"vf{k}   FASTCNT{k} 0 0" for k in range(7, -1, -1)]
+    return "\n".join(lines) + "\n"
+
+
+def ties_file(folder, code, test=0):
+    """Tie-cell stand-in for the logic at one code, from the RTL's decode in reset."""
+    path = pathlib.Path(folder) / f"ties_code{code}.spice"
+    levels = seq_ties.decode(code, test, 0)
+    seq_ties.write(path, "dc_seq_ties", code, test, 0, levels)
+    return path
+
+
+def header(levels=True):
+    head, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not head or not netlist:
+        raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    text = f".include {head}\n.include {netlist}\n"
+    if levels:
+        text += f".include {ROOT}/ip/pga_stage.spice\n.include {ROOT}/ip/driftcancel.spice\n"
+    return text
+
+
+def run(folder, name, text, timeout=1800):
+    """Run one deck in its own folder; fail on any ngspice error."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=timeout)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line]
+    if result.returncode != 0 or bad:
+        raise MeasurementError(f"ngspice failed in {folder / name}.sp: {bad[:3]}")
+    return log

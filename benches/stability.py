@@ -1,0 +1,186 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# stability.py  loop gains of both stages by double injection
+# ---------------------------------------------------------------------------
+"""Differential, common-mode and offset-loop margins of both stages.
+
+The stage netlist is copied with break points: a 0 V source in series with each op-amp
+output (and each transconductor input) and a current source at the load side.
+Voltage and current injection give Tv and Ti; T = (Tv*Ti - 1)/(Tv + Ti + 2).
+Codes 0, 12 and 24 are held by kit tie cells on the control nets; the offset loop is
+broken in fast mode at code 24.
+"""
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from meas.gain import phase_margin  # noqa: E402
+from meas.waves import MeasurementError, figure  # noqa: E402
+
+STDCELL = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                       "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+SEL1 = [f"SEL1_{k}" for k in range(13)]
+SEL2 = [f"SEL2_{k}" for k in range(13)]
+
+
+def stage_with_breaks(text):
+    """pga_stage with injection points at the op-amp outputs and the Gm inputs."""
+    opamp = re.compile(r"^(xopamp\s+VDD\s+VSS\s+VGP\s+VGN\s+)OUTP\s+OUTN(\s+.*)$", re.M)
+    gm = re.compile(r"^(xgm\s+VDD\s+VSS\s+)LPP\s+LPN(\s+.*)$", re.M)
+    if not opamp.search(text) or not gm.search(text):
+        raise MeasurementError("pga_stage: op-amp or transconductor line not found")
+    text = opamp.sub(r"\1OAP OAN\2", text)
+    text = gm.sub(r"\1GIP GIN\2", text)
+    breaks = """
+* break points
+vbrp  OAP  OUTP dc 0 ac 0
+vbrn  OAN  OUTN dc 0 ac 0
+ibrp  0    OUTP dc 0 ac 0
+ibrn  0    OUTN dc 0 ac 0
+vdcp  LPP  GIP  dc 0 ac 0
+vdcn  LPN  GIN  dc 0 ac 0
+idcp  0    GIP  dc 0 ac 0
+idcn  0    GIN  dc 0 ac 0
+"""
+    return text.replace(".ends pga_stage", breaks + ".ends pga_stage")
+
+
+def ties(code, fast):
+    tap1, tap2 = min(code, 12), max(code - 12, 0)
+    lines = ["* control nets held by tie cells"]
+    for k in range(13):
+        for net, tap in ((f"SEL1_{k}", tap1), (f"SEL2_{k}", tap2)):
+            lines.append(f"xt_{net} {net} VDD 0 {tie(k == tap)}")
+    lines.append(f"xt_fast FAST VDD 0 {tie(fast)}")
+    lines.append(f"xt_hold HOLD VDD 0 {tie(False)}")
+    return "\n".join(lines) + "\n"
+
+
+def tie(high):
+    return "sg13g2_tiehi" if high else "sg13g2_tielo"
+
+
+def deck(code, fast, header, netlist):
+    stage = stage_with_breaks(open(os.path.join(ROOT, "ip/pga_stage.spice")).read())
+    top = open(os.path.join(ROOT, "ip/driftcancel.spice")).read()
+    return f"""stability at code {code}
+.include {header}
+.include {netlist}
+.include {STDCELL}
+{stage}
+{top}
+vdd   VDD   0 {{vdd}}
+iib   IBIAS 0 10u
+rib   IBIAS 0 10meg
+cib   IBIAS 0 1p
+vcmi  CMI   0 {{vdd/3}}
+rsp   CMI   INP 1k
+rsn   CMI   INN 1k
+rlp   OUTP  LDC 2k
+rln   OUTN  LDC 2k
+clp   OUTP  0   100f
+cln   OUTN  0   100f
+{ties(code, fast)}
+xdut  VDD 0 INP INN OUTP OUTN IBIAS VCM {' '.join(SEL1)}
++ {' '.join(SEL2)} FAST HOLD driftcancel
+.control
+op
+{control(code, fast)}
+.endc
+.end
+"""
+
+
+def control(code, fast):
+    lines = []
+    stages = ("xstage1", "xstage2")
+    loops = [("dm", "br", 180), ("cm", "br", 0)] if not fast else [("dcoc", "dc", 180)]
+    for stage in stages:
+        for loop, point, phase in loops:
+            for kind in ("v", "i"):
+                p, n = f"{point}p", f"{point}n"
+                inst = f"{kind}.xdut.{stage}.{kind}{p}", f"{kind}.xdut.{stage}.{kind}{n}"
+                lines.append(f"alter @{inst[0]}[acmag] = 1")
+                lines.append(f"alter @{inst[1]}[acmag] = 1")
+                lines.append(f"alter @{inst[1]}[acphase] = {phase}")
+                lines.append("ac dec 20 1k 3g")
+                sign = "-" if phase else "+"
+                va = f"(v(xdut.{stage}.{'OAP' if point == 'br' else 'LPP'}) {sign} v(xdut.{stage}.{'OAN' if point == 'br' else 'LPN'}))"
+                vb = f"(v(xdut.{stage}.{'OUTP' if point == 'br' else 'GIP'}) {sign} v(xdut.{stage}.{'OUTN' if point == 'br' else 'GIN'}))"
+                iab = f"(i(v.xdut.{stage}.v{p}) {sign} i(v.xdut.{stage}.v{n}))"
+                name = f"{loop}_{stage[-1]}_{kind}"
+                if kind == "v":
+                    lines.append(f"let r = -{va} / {vb}")
+                else:
+                    lines.append(f"let r = -{iab} / ({iab} + 2)")
+                lines.append(f"wrdata {name}.wrdata real(r) imag(r)")
+                lines.append(f"alter @{inst[0]}[acmag] = 0")
+                lines.append(f"alter @{inst[1]}[acmag] = 0")
+    return "\n".join(lines)
+
+
+def loop_gain(folder, name):
+    data = []
+    for kind in ("v", "i"):
+        path = os.path.join(folder, f"{name}_{kind}.wrdata")
+        if not os.path.exists(path):
+            raise MeasurementError(f"{path}: missing")
+        raw = np.loadtxt(path, ndmin=2)
+        if raw.shape[1] != 4:
+            raise MeasurementError(f"{path}: expected 4 columns")
+        data.append((raw[:, 0], raw[:, 1] + 1j * raw[:, 3]))
+    freq = data[0][0]
+    tv, ti = data[0][1], data[1][1]
+    return freq, (tv * ti - 1) / (tv + ti + 2)
+
+
+def main():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    if not header or not netlist:
+        print("ERROR: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
+        return 1
+    pm = {"dm": [], "cm": [], "dcoc": []}
+    figures = []
+    for code, fast in ((0, False), (12, False), (24, False), (24, True)):
+        run = os.path.join(folder, f"code{code}{'_fast' if fast else ''}")
+        os.makedirs(run, exist_ok=True)
+        with open(os.path.join(run, "run.sp"), "w") as handle:
+            handle.write(deck(code, fast, header, netlist))
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True,
+                                text=True, timeout=1800)
+        with open(os.path.join(run, "run.log"), "w") as handle:
+            handle.write(result.stdout + result.stderr)
+        if result.returncode != 0 or "error" in result.stderr.lower():
+            print(f"ERROR: ngspice failed at code {code}, see {run}/run.log", file=sys.stderr)
+            return 1
+        try:
+            for loop in (("dcoc",) if fast else ("dm", "cm")):
+                for stage in "12":
+                    freq, t = loop_gain(run, f"{loop}_{stage}")
+                    margin, unity = phase_margin(freq, t)
+                    pm[loop].append(margin)
+                    tag = f"{loop}{stage}_c{code}"
+                    figures.append(figure(f"pm_{tag}_deg", margin))
+                    figures.append(figure(f"ugf_{tag}_mhz", unity / 1e6))
+                    if loop == "dm":
+                        figures.append(figure(f"t0_{tag}_db", 20 * np.log10(abs(t[0]))))
+        except MeasurementError as err:
+            print(f"ERROR: code {code}: {err}", file=sys.stderr)
+            return 1
+    figures.append(figure("pm_dm_deg", min(pm["dm"])))
+    figures.append(figure("pm_cm_deg", min(pm["cm"])))
+    figures.append(figure("pm_dcoc_deg", min(pm["dcoc"])))
+    print("\n".join(figures))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

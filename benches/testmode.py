@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# testmode.py  frozen-offset gain against the 1 MHz gain, every code
+# ---------------------------------------------------------------------------
+"""AC gain at 1 MHz per code in slow mode (control nets held by tie cells), then one
+transient with the logic acting: settle at code 24, freeze (TEST = 1), walk the codes
+down to 0 and apply two DC levels per code. The DC gain of each code is the output
+step over the pin step."""
+import os
+import sys
+
+import numpy as np
+
+from decks import (DUT, LOAD, SUPPLY, MeasurementError, ROOT, header, logic, run, source,
+                   static_pins, ties_file)
+from meas.waves import figure, read_wrdata
+
+FREEZE = 30e-6          # TEST rises; the fast window and the glide are over by then
+SLOT = 3e-6             # per code: level A, then level B
+LEVEL = 1.5e-6
+AVERAGE = 0.5e-6        # end of each level
+OUT_STEP = 0.15         # differential output swing of each level from the frozen point
+
+
+def ac_deck(code, ties):
+    return f"""test-mode reference gain at code {code}
+{header()}.include {ties}
+
+{SUPPLY}
+{source()}
+{LOAD}
+{static_pins(code)}
+{logic("dc_seq_ties")}
+{DUT}
+.control
+op
+ac lin 1 1meg 1meg
+let gain = abs((v(OUTP) - v(OUTN)) / (v(INP) - v(INN)))
+let gsrc = abs(v(OUTP) - v(OUTN))
+wrdata gain.wrdata gain gsrc
+.endc
+.end
+"""
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t * 1e9:.3f}n {v}" for t, v in points) + ")"
+
+
+def tran_deck(source_gains):
+    """Codes 24 -> 0 after the freeze; per side source levels +a then -a."""
+    edge = 1e-10
+    starts = [FREEZE + 1e-6 + SLOT * k for k in range(25)]
+    codes = list(range(24, -1, -1))
+    side = [(0.0, "0")]
+    gain_bits = {bit: [(0.0, "{vdd}" if (24 >> bit) & 1 else "0")] for bit in range(5)}
+    for start, code in zip(starts, codes):
+        level = OUT_STEP / 2 / source_gains[code]          # per side, differential is twice
+        side += [(start, side[-1][1]), (start + edge, f"{level:.6g}"),
+                 (start + LEVEL, f"{level:.6g}"), (start + LEVEL + edge, f"{-level:.6g}")]
+        for bit in range(5):
+            value = "{vdd}" if (code >> bit) & 1 else "0"
+            if value != gain_bits[bit][-1][1]:
+                gain_bits[bit] += [(start - 0.2e-6, gain_bits[bit][-1][1]),
+                                   (start - 0.2e-6 + edge, value)]
+    stop = starts[-1] + SLOT
+    pins = ["* logic pins: reset released at 0.2 us, 1 us fast window, freeze at 30 us",
+            "vclk  CLK   0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)",
+            "vrstn RSTN  0 pwl(0 0 0.2u 0 0.2001u {vdd})"]
+    pins += [f"vg{bit}   GAIN{bit} 0 {pwl(gain_bits[bit])}" for bit in range(4, -1, -1)]
+    pins += [f"vtest TEST  0 pwl(0 0 {FREEZE * 1e9:.1f}n 0 {(FREEZE + edge) * 1e9:.1f}n {{vdd}})"]
+    pins += [f"vf{k}   FASTCNT{k} 0 " + ("{vdd}" if (20 >> k) & 1 else "0") for k in range(7, -1, -1)]
+    text = f"""test-mode transient
+{header()}.include {ROOT}/ip/dc_seq_cosim.spice
+
+{SUPPLY}
+* source, 1 k per side, DC levels after the freeze
+vcmi  CMI   0   {{vdd/3}}
+vsp   SP    CMI {pwl(side)}
+vsn   CMI   SN  {pwl(side)}
+rsp   SP    INP 1k
+rsn   SN    INN 1k
+
+{LOAD}
+{chr(10).join(pins)}
+
+{logic("dc_seq_logic", " vdd={vdd}")}
+{DUT}
+.control
+save v(OUTP) v(OUTN) v(INP) v(INN)
+tran 5n {stop * 1e6:.3f}u
+wrdata tran.wrdata v(OUTP)-v(OUTN) v(INP)-v(INN)
+.endc
+.end
+"""
+    return text, starts, codes
+
+
+def window_mean(t, y, t1):
+    keep = (t >= t1 - AVERAGE) & (t <= t1)
+    if np.count_nonzero(keep) < 5:
+        raise MeasurementError(f"too few points before {t1:g} s")
+    return float(np.mean(y[keep]))
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    lines, gain_ac, gain_src = [], {}, {}
+    try:
+        for code in range(25):
+            run_dir = os.path.join(folder, f"ac{code}")
+            os.makedirs(run_dir, exist_ok=True)
+            run(run_dir, "ac", ac_deck(code, ties_file(run_dir, code)))
+            freq, wave = read_wrdata(os.path.join(run_dir, "gain.wrdata"), ["gain", "gsrc"])
+            if freq.size != 1:
+                raise MeasurementError(f"code {code}: expected one frequency")
+            gain_ac[code], gain_src[code] = wave["gain"][0], wave["gsrc"][0]
+        text, starts, codes = tran_deck(gain_src)
+        run_dir = os.path.join(folder, "tran")
+        run(run_dir, "tran", text)
+        t, wave = read_wrdata(os.path.join(run_dir, "tran.wrdata"), ["out", "pins"])
+        errors = []
+        for start, code in zip(starts, codes):
+            out_a = window_mean(t, wave["out"], start + LEVEL)
+            out_b = window_mean(t, wave["out"], start + SLOT - 0.05e-6)
+            pin_a = window_mean(t, wave["pins"], start + LEVEL)
+            pin_b = window_mean(t, wave["pins"], start + SLOT - 0.05e-6)
+            if abs(pin_a - pin_b) <= 0:
+                raise MeasurementError(f"code {code}: no input step")
+            gain_dc = (out_a - out_b) / (pin_a - pin_b)
+            if gain_dc <= 0:
+                raise MeasurementError(f"code {code}: DC gain {gain_dc:g} not positive")
+            error = 20 * np.log10(gain_dc / gain_ac[code])
+            errors.append(abs(error))
+            lines.append(figure(f"err_c{code}_db", error))
+        lines.append(figure("gain_err_db", max(errors)))
+    except (MeasurementError, OSError) as err:
+        print(f"ERROR: {err}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

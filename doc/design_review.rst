@@ -1,0 +1,125 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  design-review findings and their coverage
+.. ---------------------------------------------------------------------------
+
+Design review
+=============
+
+The plan was reviewed before design work began, by working concrete cases through it
+by hand and with small numeric models. A second reading of the plan against the
+specification added two cases (R2-1, R2-2). Each finding below gives the failing case,
+its severity, the fix carried into the design, and the test or run that now covers it.
+"Not yet" names the part that is still to be built; such items are also in
+``signoff/pending``.
+
+The table lists every finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - Make-before-break took the old tap from the registered code, which sits at its
+       reset value with RSTN low: static benches ran with the code-0 tap closed beside the
+       chosen one, so code 24 read 16 to 18 dB per stage.
+     - serious
+     - SEL decodes the GAIN pins directly in reset; out of reset the old tap is added for
+       one clock by a flag that reset clears.
+     - Every static bench (ac, offset, noise, dcoc, hd3) prints the closed taps per stage
+       and fails unless exactly one is closed. Logic bench: not yet (logic bench).
+   * - DR2
+     - HD3 was budgeted with the loop gain at 1 MHz; the third harmonic sees the smaller
+       loop gain at 3 MHz, so a -30 dBc output stage gives -44 to -41 dBc.
+     - serious
+     - Op-amp open-loop HD3 at most -40 dBc at 0.3 Vpk, 1 MHz, into its real load at
+       slow_cold, with output branches of at least 0.45 mA per side.
+     - ``opamp_ol`` prints ``hd3ol_dbc``; ``hd3`` bench at every corner.
+   * - DR3
+     - Absolute gain had no budget: a simple two-stage op-amp loaded by the next ladder
+       has 40 to 49 dB of loaded gain, and code 24 reads 1.6 to 2.8 dB low.
+     - serious
+     - Cascoded first stage, loaded A0 of at least 58 dB at tt; stage 2 uses a 40 kOhm
+       ladder to lighten stage 1's load.
+     - ``opamp_ol`` prints the loaded ``a0_db``; ``ac`` prints the gain of every code;
+       ``function`` rows.
+   * - DR4
+     - With both outputs high the ladder lifts the virtual ground beyond the PMOS pair's
+       reach; the second stage stays off and the state holds.
+     - serious
+     - Output-CM clamp in the op-amp pulls the outputs down whatever the first stage does.
+     - ``startup`` at codes 0 and 12; its operating point started with every output at
+       1.1 V must return to VCM (``op_cm_err_mv``).
+   * - DR5
+     - A hard fast-to-slow switch freezes the 1 MHz ripple on C0; the transconductor turns
+       it into a DC step of up to 0.3 V at the output, decaying for 25 to 40 us.
+     - serious
+     - The R3f switch gate glides off through subthreshold over several microseconds.
+     - ``function`` prints ``handover_mv``; ``filter_blk`` prints ``glide_us``.
+   * - DR6
+     - Fast settling at slow_cold counted only the resistor spread; the filter constant is
+       1.6 times typical and settling reached 3.1 to 3.2 us with T = 10.
+     - moderate
+     - R3f near 80 kOhm; per-stage fast corner at least 420 kHz at slow_cold; T at least
+       12 at every corner as the design target.
+     - ``settle`` at every corner (``settling_fast``); ``dcoc`` (``dcoc_loop_gain``).
+   * - DR7
+     - T measured from DC gains with HOLD = 1 leaves the LPF node floating and reads T low.
+     - moderate
+     - T = G(1 MHz)/G(DC) - 1 in slow mode from AC analyses only.
+     - ``dcoc`` bench method.
+   * - DR8
+     - Test mode frozen at a low code and read at 48 dB leaves mismatch offsets
+       uncancelled; about a fifth of parts clip.
+     - moderate
+     - The tester freezes at code 24 and walks the codes down.
+     - ``testmode`` bench. The mismatch run of the testmode bench outside CI: not yet.
+   * - DR9
+     - Leaving test mode started no fast window; stage 2 stayed saturated for 150 to
+       230 us.
+     - moderate
+     - The synchronised fall of TEST loads the fast-window counter.
+     - In the RTL. Logic bench case: not yet (logic bench).
+   * - DR10
+     - Function bench slots of 4 us put fast mode inside the DFT window.
+     - moderate
+     - Slots of 12 us: FASTCNT = 60, the glide, 1 us, then a 2 us detrended window.
+     - ``function`` bench design.
+   * - DR11
+     - The 0 dB stability fix lived outside the op-amp, so the op-amp alone showed 27 to
+       48 degrees of margin.
+     - moderate
+     - Cf of 0.1 pF inside the op-amp cell.
+     - ``opamp_loop`` (``opamp_pm``); ``stability`` at codes 0, 12 and 24.
+   * - DR12
+     - Synthesised logic as transistors in every static bench breaks the CPU budget.
+     - moderate
+     - Static benches hold the control nets with kit tie cells from the RTL's decode; the
+       logic runs through d_cosim where it acts.
+     - CPU-minutes of the whole run stated in the README.
+   * - DR13
+     - A 285 Ohm segment of at least 2 squares is impossible in one strip.
+     - moderate
+     - Short segments from parallel strips.
+     - ``ladder_blk`` (``ratio_err_db``); ``ac`` (``step_error``).
+   * - R2-1
+     - GAIN, TEST and RSTN have no timing to CLK. A GAIN change at a CLK edge can be
+       captured by the history flops while the compare path still sees the old code, so
+       no fast window starts and the 0 to 48 dB step takes about 154 us.
+     - serious
+     - GAIN, TEST and the reset release are each synchronised by two flops; a code is
+       accepted when two successive samples agree, and SEL and the counter load follow
+       the accepted code. The pins are decoded directly only in reset.
+     - In the RTL. Logic bench case with a change at the clock edge: not yet (logic bench).
+   * - R2-2
+     - In test mode the outputs move about 0.15 V from C0, so the off switches no longer
+       sit at Vds = 0. An error of 2 fC on stage 1's C0 already costs the 0.3 dB limit;
+       with readings milliseconds apart at 85 C, leakage can exceed that.
+     - moderate
+     - C0 leakage measured at fast_hot with the outputs displaced both ways; the datasheet
+       states the longest hold time from it.
+     - ``filter_blk`` prints ``leak_pa`` and ``hold_ms`` at every corner.

@@ -1,0 +1,100 @@
+* ---------------------------------------------------------------------------
+* pga_dcoc_filter.spice  offset-loop low-pass, R3 slow/fast, C0 and hold
+* ---------------------------------------------------------------------------
+* Per side R3s (rhigh, always in) and R3f (rhigh, FAST) from VOP/VON to
+* LPP/LPN; C0 = two 10 pF cmim halves across LPP-LPN, plates swapped.
+* Switches sit at the C0 end. HOLD=1 opens both paths. When FAST falls
+* the R3f switch gate g is discharged by a small constant current into
+* cg, so the switch glides from on through subthreshold to off.
+.subckt pga_dcoc_filter VDD VSS VOP VON LPP LPN FAST HOLD
+
+* control buffers
+* L 0.13: logic inverter, FAST to fb
+xif_n fb   FAST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xif_p fb   FAST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* L 0.13: logic inverter, HOLD to hb
+xih_n hb   HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xih_p hb   HOLD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* L 0.13: logic inverter, hb to h
+xih2_n h   hb   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xih2_p h   hb   VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* glide current reference
+* L 20: long PMOS, gate at VSS, ~0.5 uA reference
+xpb  nb    VSS  VDD VDD sg13_lv_pmos w=0.3u l=20u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* L 4: reference diode
+xnb  nb    nb   VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* R3f gate g: fast rise, starved fall, hard off in HOLD
+* L 0.13: pull-up, FAST
+xgu1 gu    fb   VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* L 0.13: pull-up, not HOLD
+xgu2 g     h    gu  VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* L 0.13: starved pull-down enable
+xgd1 gd    fb   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* L 6: glide current, starved
+xgd2 g     nb   gd  VSS sg13_lv_nmos w=0.3u l=6u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* L 0.13: hard pull-down in HOLD
+xgdh g     h    VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* glide capacitor, 1 pF
+xcg  g     VSS  cap_cmim w=25.8u l=25.8u
+
+* R3s, 8.6 Mohm per side: 8 rhigh strips of 1.075 Mohm
+xrsp1 VOP  sp1  VSS rhigh w=0.5u l=331.9u b=0
+xrsp2 sp1  sp2  VSS rhigh w=0.5u l=331.9u b=0
+xrsp3 sp2  sp3  VSS rhigh w=0.5u l=331.9u b=0
+xrsp4 sp3  sp4  VSS rhigh w=0.5u l=331.9u b=0
+xrsp5 sp4  sp5  VSS rhigh w=0.5u l=331.9u b=0
+xrsp6 sp5  sp6  VSS rhigh w=0.5u l=331.9u b=0
+xrsp7 sp6  sp7  VSS rhigh w=0.5u l=331.9u b=0
+xrsp8 sp7  spe  VSS rhigh w=0.5u l=331.9u b=0
+xrsn1 VON  sn1  VSS rhigh w=0.5u l=331.9u b=0
+xrsn2 sn1  sn2  VSS rhigh w=0.5u l=331.9u b=0
+xrsn3 sn2  sn3  VSS rhigh w=0.5u l=331.9u b=0
+xrsn4 sn3  sn4  VSS rhigh w=0.5u l=331.9u b=0
+xrsn5 sn4  sn5  VSS rhigh w=0.5u l=331.9u b=0
+xrsn6 sn5  sn6  VSS rhigh w=0.5u l=331.9u b=0
+xrsn7 sn6  sn7  VSS rhigh w=0.5u l=331.9u b=0
+xrsn8 sn7  sne  VSS rhigh w=0.5u l=331.9u b=0
+* L 0.5: R3s switches, closed unless HOLD, low leakage
+xssp spe   hb   LPP VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xssn sne   hb   LPN VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* R3f, 78.7 kohm rhigh plus switch per side
+xrfp VOP   fpe  VSS rhigh w=0.5u l=24.2u b=0
+xrfn VON   fne  VSS rhigh w=0.5u l=24.2u b=0
+* L 0.13: R3f switches, gliding gate
+xsfp fpe   g    LPP VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsfn fne   g    LPN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* C0, 20 pF differential, plates swapped
+xc0a LPP   LPN  cap_cmim w=81.6u l=81.6u
+xc0b LPN   LPP  cap_cmim w=81.6u l=81.6u
+
+* wire loads
+cw_fb  fb  VSS 1f
+cw_hb  hb  VSS 2f
+cw_h   h   VSS 1f
+cw_nb  nb  VSS 1f
+cw_gu  gu  VSS 0.5f
+cw_gd  gd  VSS 0.5f
+cw_g   g   VSS 2f
+cw_sp1 sp1 VSS 0.5f
+cw_sn1 sn1 VSS 0.5f
+cw_sp2 sp2 VSS 0.5f
+cw_sn2 sn2 VSS 0.5f
+cw_sp3 sp3 VSS 0.5f
+cw_sn3 sn3 VSS 0.5f
+cw_sp4 sp4 VSS 0.5f
+cw_sn4 sn4 VSS 0.5f
+cw_sp5 sp5 VSS 0.5f
+cw_sn5 sn5 VSS 0.5f
+cw_sp6 sp6 VSS 0.5f
+cw_sn6 sn6 VSS 0.5f
+cw_sp7 sp7 VSS 0.5f
+cw_sn7 sn7 VSS 0.5f
+cw_spe spe VSS 1f
+cw_sne sne VSS 1f
+cw_fpe fpe VSS 1f
+cw_fne fne VSS 1f
+.ends pga_dcoc_filter

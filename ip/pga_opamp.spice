@@ -1,0 +1,124 @@
+* ---------------------------------------------------------------------------
+* pga_opamp.spice  fully differential two-stage Miller op-amp
+* ---------------------------------------------------------------------------
+* PMOS input pair folded into NMOS cascodes, PMOS cascode loads; NMOS
+* common-source outputs with PMOS current-source loads; Rz + Cc per side;
+* lead caps Cf from each output to the opposite input.
+* CMFB: rppd sense (cmim bypass) into a PMOS pair against VCM; the sense
+* side current, mirrored, sets most of the folding sink current. With both
+* outputs high the sense side turns off, the controlled sinks drop to zero,
+* the fixed sinks (below the top load current) let the first-stage outputs
+* rise and the output stage pulls both outputs down: no all-high latch.
+* All currents from the IB diode (10 uA in): tail 160 uA, cascode branches
+* 2 x 40 uA, CMFB 40 uA, bias 20 uA, output stages 2 x 600 uA.
+
+.subckt pga_opamp VDD VSS INP INN OUTP OUTN VCM IB
+
+* bias
+* gm/ID 10, L 0.5: IB diode, reference of all PMOS sources
+xmp0 IB IB VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* gm/ID 10, L 0.5: 10 uA into the NMOS reference
+xmpb1 vbnc IB VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* rppd 20k: NMOS cascode gate 0.2 V above vbn
+xrb1 vbnc vbn VSS rppd w=1u l=77.5u b=0
+* gm/ID 13, L 0.5: NMOS reference diode, low Vdsat
+xmnb0 vbn vbn VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* gm/ID 10, L 0.5: PMOS cascode reference diode
+xmpb2 pbx pbx VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* rppd 30k: PMOS cascode gate 0.3 V below pbx
+xrb2 pbx pbc VSS rppd w=1u l=116.5u b=0
+* gm/ID 13, L 0.5: 10 uA sink of the PMOS cascode reference
+xmnb2 pbc vbn VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* first stage: tail and input pair (bulk at the common source)
+* gm/ID 10, L 0.5: tail 160 uA
+xmpt ts IB VDD VDD sg13_lv_pmos w=64u l=0.5u ng=8 as=21.76p ad=21.76p ps=128.68u pd=128.68u
+* gm/ID 18, L 0.18: input pair, low Vsg for headroom, small Cgs
+xmp1p fp INP ts ts sg13_lv_pmos w=64u l=0.18u ng=8 as=21.76p ad=21.76p ps=128.68u pd=128.68u
+xmp1n fn INN ts ts sg13_lv_pmos w=64u l=0.18u ng=8 as=21.76p ad=21.76p ps=128.68u pd=128.68u
+
+* folding sinks: fixed part and CMFB-controlled part
+* gm/ID 13, L 0.5: fixed sink 30 uA, below the top load current
+xmnsp fp vbn VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmnsn fn vbn VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* gm/ID 13, L 0.5: controlled sink 80 uA, short L for a high mirror pole
+xmncp fp vcmc VSS VSS sg13_lv_nmos w=16.25u l=0.26u ng=5 as=5.525p ad=5.525p ps=33.18u pd=33.18u
+xmncn fn vcmc VSS VSS sg13_lv_nmos w=16.25u l=0.26u ng=5 as=5.525p ad=5.525p ps=33.18u pd=33.18u
+* gm/ID 16, L 0.5: NMOS cascodes, output resistance
+xmnkp xp vbnc fp VSS sg13_lv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmnkn xn vbnc fn VSS sg13_lv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* gm/ID 10, L 0.5: top loads 40 uA
+xmplp tp IB VDD VDD sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmpln tn IB VDD VDD sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* gm/ID 10, L 0.5: PMOS cascodes, output resistance
+xmpcp xp pbc tp VDD sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmpcn xn pbc tn VDD sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+
+* second stage
+* gm/ID 10, L 0.18: output NMOS 600 uA, short L lifts the first-stage output
+xmn2p OUTP xp VSS VSS sg13_lv_nmos w=24u l=0.18u ng=4 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xmn2n OUTN xn VSS VSS sg13_lv_nmos w=24u l=0.18u ng=4 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+* gm/ID 10, L 0.5: output loads 600 uA
+xmp2p OUTP IB VDD VDD sg13_lv_pmos w=240u l=0.5u ng=30 as=81.6p ad=81.6p ps=480.68u pd=480.68u
+xmp2n OUTN IB VDD VDD sg13_lv_pmos w=240u l=0.5u ng=30 as=81.6p ad=81.6p ps=480.68u pd=480.68u
+
+* Miller compensation, nulling resistor
+* rppd ~300 ohm: Rz, zero into the left half plane
+xrzp xp zp VSS rppd w=2u l=2.1u b=0
+xrzn xn zn VSS rppd w=2u l=2.1u b=0
+* cmim Cc
+xccp zp OUTP cap_cmim w=17.3u l=17.3u
+xccn zn OUTN cap_cmim w=17.3u l=17.3u
+* cmim Cf 0.1 pF: lead caps to the opposite inputs
+xcfp OUTP INN cap_cmim w=8.1u l=8.1u
+xcfn OUTN INP cap_cmim w=8.1u l=8.1u
+
+* CMFB
+* rppd 40k: output CM sense
+xrsp OUTP sns VSS rppd w=1u l=155.4u b=0
+xrsn OUTN sns VSS rppd w=1u l=155.4u b=0
+* cmim sense bypass
+xcsp OUTP sns cap_cmim w=8u l=8u
+xcsn OUTN sns cap_cmim w=8u l=8u
+* gm/ID 10, L 0.5: CMFB split tails 2 x 20 uA
+xmpcta ctsa IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmpctb ctsb IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* rppd: CMFB degeneration, no DC drop at balance
+xrcd ctsa ctsb VSS rppd w=1u l=38.6u b=0
+* gm/ID 16, L 0.26: CMFB pair, sense side to the sink mirror
+xmpcs vcmc sns ctsa ctsa sg13_lv_pmos w=16u l=0.26u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmpcr vcr VCM ctsb ctsb sg13_lv_pmos w=16u l=0.26u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* gm/ID 13, L 0.5: sink mirror input, 1:5
+xmncd vcd vcmc VSS VSS sg13_lv_nmos w=3.33u l=0.26u ng=1 as=1.1322p ad=1.1322p ps=7.34u pd=7.34u
+* gm/ID 16, L 0.5: cascode of the mirror input, drain voltage as the sinks
+xmnkr vcmc vbnc vcd VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* gm/ID 13, L 0.5: dummy diode, equal drain voltage on the reference side
+xmncr vcr vcr VSS VSS sg13_lv_nmos w=3.33u l=0.26u ng=1 as=1.1322p ad=1.1322p ps=7.34u pd=7.34u
+
+* wire loads
+cw_ib IB VSS 10f
+cw_vbnc vbnc VSS 3f
+cw_vbn vbn VSS 5f
+cw_pbx pbx VSS 2f
+cw_pbc pbc VSS 4f
+cw_ts ts VSS 6f
+cw_fp fp VSS 4f
+cw_fn fn VSS 4f
+cw_xp xp VSS 5f
+cw_xn xn VSS 5f
+cw_tp tp VSS 2f
+cw_tn tn VSS 2f
+cw_zp zp VSS 2f
+cw_zn zn VSS 2f
+cw_outp OUTP VSS 10f
+cw_outn OUTN VSS 10f
+cw_inp INP VSS 6f
+cw_inn INN VSS 6f
+cw_sns sns VSS 4f
+cw_ctsa ctsa VSS 2f
+cw_ctsb ctsb VSS 2f
+cw_vcr vcr VSS 2f
+cw_vcd vcd VSS 2f
+cw_vcmc vcmc VSS 4f
+cw_vcm VCM VSS 4f
+.ends pga_opamp
