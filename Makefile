@@ -5,16 +5,32 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 BUILD   := build
 
-.PHONY: all rtl test typical signoff signoff-opamp signoff-pga ci gmid clean
+TIES    := $(BUILD)/ties/code0.spice $(BUILD)/ties/code24.spice \
+           $(BUILD)/ties/proof_code18.spice $(BUILD)/ties/proof_code7.spice
+
+.PHONY: all rtl logic-check test typical signoff signoff-opamp signoff-pga ci gmid clean
 
 all: rtl
 
-# sequencer for the co-simulation
-rtl: $(BUILD)/rtl/dc_seq_cosim.vvp
+# sequencer for the co-simulation, tie-cell stand-ins for static benches
+rtl: $(BUILD)/rtl/dc_seq_cosim.vvp $(TIES)
 
 $(BUILD)/rtl/dc_seq_cosim.vvp: rtl/dc_seq.sv rtl/dc_seq_cosim.sv
 	mkdir -p $(BUILD)/rtl
-	iverilog -g2012 -o $@ rtl/dc_seq_cosim.sv rtl/dc_seq.sv
+	iverilog -g2012 -s dc_seq_cosim -o $@ rtl/dc_seq_cosim.sv rtl/dc_seq.sv
+
+$(BUILD)/ties/code%.spice: tools/seq_ties.py rtl/dc_seq.sv
+	$(PYTHON) tools/seq_ties.py --code $* -o $@
+
+$(BUILD)/ties/proof_code18.spice: tools/seq_ties.py rtl/dc_seq.sv
+	$(PYTHON) tools/seq_ties.py --code 18 --name dc_seq_ties_a -o $@
+
+$(BUILD)/ties/proof_code7.spice: tools/seq_ties.py rtl/dc_seq.sv
+	$(PYTHON) tools/seq_ties.py --code 7 --test 1 --name dc_seq_ties_b -o $@
+
+logic-check:
+	iverilog -g2012 -o /dev/null rtl/dc_seq.sv
+	yosys -q -p "read_slang rtl/dc_seq.sv; synth -top dc_seq"
 
 # measurement code
 test:

@@ -8,7 +8,7 @@ cosim_proof  sequencer logic through d_cosim, and its tie-cell stand-in
 *   tools/seq_ties.py; two such files (code 18, and code 7 with TEST
 *   high) are checked there. One analysis only: a second analysis in the
 *   same ngspice finds no Icarus ports (mismatched counts 16/0).
-* Build first: make cosim (build/cosim/dc_seq.vvp, build/ties/proof_*.spice)
+* Build first: make rtl (build/rtl/dc_seq_cosim.vvp, build/ties/proof_*.spice)
 * ---------------------------------------------------------------------------
 .include $ROOT/ip/dc_seq_cosim.spice
 .include $ROOT/build/ties/proof_code18.spice

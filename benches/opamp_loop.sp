@@ -79,7 +79,12 @@ if ugf_hz <= 0
   echo "ERROR: no DM unity crossing"
   quit 1
 end
+let phu = 999
 meas ac phu find tph at=ugf_hz
+if phu > 900
+  echo "ERROR: DM phase measure failed"
+  quit 1
+end
 let pm_deg = 180 + phu
 let ugf_mhz = ugf_hz/1e6
 let tdc_db = tdb[0]
@@ -107,7 +112,12 @@ if ugf_cm_hz <= 0
   echo "ERROR: no CM unity crossing"
   quit 1
 end
+let phcu = 999
 meas ac phcu find tcph at=ugf_cm_hz
+if phcu > 900
+  echo "ERROR: CM phase measure failed"
+  quit 1
+end
 let pm_cm_deg = 180 + phcu
 let ugf_cm_mhz = ugf_cm_hz/1e6
 let tcdc_db = tcdb[0]

@@ -4,8 +4,9 @@ opamp_ol
 * ---------------------------------------------------------------------------
 * DC bias through 1 G from each output to the opposite input; the inputs take
 * the signal through 1 F (bench only). Load: 1.05 k per side to a floating
-* centre, 100 fF per side to ground. Prints a0_db, gbw_mhz, hd3ol_dbc
-* (0.3 Vpk differential output, 1 MHz, DFT of the last 3 periods), idd_ma.
+* centre, 100 fF per side to ground. Prints a0_db, gbw_mhz (|A| x f at
+* 10 MHz), ugf_ol_mhz (unity crossing), hd3ol_dbc (0.3 Vpk differential
+* output, 1 MHz, DFT of the last 3 periods), idd_ma.
 
 vdd  VDD 0 {vdd}
 vvcm VCM 0 {vdd/3}
@@ -47,20 +48,28 @@ ac dec 40 10 10g
 let adiff = v(OUTP)-v(OUTN)
 let adb = db(adiff)
 let aph = 180/pi*cph(adiff)
+let a0_db = -1
+let ugf_hz = 0
+let a10m = -100
+let a1m = -100
 meas ac a0_db find adb at=10
-meas ac gbw_hz when adb=0 cross=1
+meas ac ugf_hz when adb=0 cross=1
 meas ac a1m find adb at=1meg
-meas ac ph_gbw find aph at=gbw_hz
-if (a0_db < 0) or (gbw_hz < 1e6)
+meas ac a10m find adb at=10meg
+meas ac ph_ugf find aph at=ugf_hz
+if (a0_db < 0) or (ugf_hz < 1e6) or (a10m < 0) or (a1m < 0)
   echo "ERROR: ac measures failed"
   quit 1
 end
-let gbw_mhz = gbw_hz/1e6
+* GBW from the single-pole region (Rz makes a high-frequency shelf)
+let gbw_mhz = 10*10^(a10m/20)
+let ugf_ol_mhz = ugf_hz/1e6
 let a1m_mag = 10^(a1m/20)
 let vin_pk = 0.15/a1m_mag
-print a0_db gbw_mhz ph_gbw vin_pk
+print a0_db gbw_mhz ugf_ol_mhz ph_ugf vin_pk
 set a0_s = "$&a0_db"
 set gbw_s = "$&gbw_mhz"
+set ugf_s = "$&ugf_ol_mhz"
 
 * transient at 0.3 Vpk differential output
 alter @vsp[sin] = [ 0 $&vin_pk 1meg ]
@@ -85,6 +94,7 @@ if (vo_pk < 0.2) or (vo_pk > 0.45)
 end
 echo "a0_db = $a0_s"
 echo "gbw_mhz = $gbw_s"
+echo "ugf_ol_mhz = $ugf_s"
 echo "hd3ol_dbc = $&hd3ol_dbc"
 echo "idd_ma = $idd_s"
 .endc

@@ -2,7 +2,7 @@
 * dc_seq_cosim.spice  sequencer logic through d_cosim (Icarus)
 * ---------------------------------------------------------------------------
 * Runs rtl/dc_seq.sv (wrapper rtl/dc_seq_cosim.sv) compiled to
-* $ROOT/build/cosim/dc_seq.vvp by `make cosim`. Bridges only: no devices.
+* $ROOT/build/rtl/dc_seq_cosim.vvp by `make rtl`. Bridges only: no devices.
 * d_cosim sets no output at time 0, so an operating point sees every
 * output low; static benches hold the controls with tie cells instead.
 * Parameter vdd sets the bridge threshold and the output high level.
@@ -18,7 +18,7 @@ aadc [CLK RSTN GAIN4 GAIN3 GAIN2 GAIN1 GAIN0 TEST FASTCNT7 FASTCNT6 FASTCNT5 FAS
 + [d_clk d_rstn d_gain4 d_gain3 d_gain2 d_gain1 d_gain0 d_test d_fastcnt7 d_fastcnt6 d_fastcnt5 d_fastcnt4 d_fastcnt3 d_fastcnt2 d_fastcnt1 d_fastcnt0] dcs_adc
 
 * Icarus simulation of dc_seq_cosim
-.model dcs_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/dc_seq.vvp"] delay=50p
+.model dcs_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dc_seq_cosim.vvp"] delay=50p
 acosim [d_clk d_rstn d_gain4 d_gain3 d_gain2 d_gain1 d_gain0 d_test d_fastcnt7 d_fastcnt6 d_fastcnt5 d_fastcnt4 d_fastcnt3 d_fastcnt2 d_fastcnt1 d_fastcnt0]
 + [d_sel1_12 d_sel1_11 d_sel1_10 d_sel1_9 d_sel1_8 d_sel1_7 d_sel1_6 d_sel1_5 d_sel1_4 d_sel1_3 d_sel1_2 d_sel1_1 d_sel1_0 d_sel2_12 d_sel2_11 d_sel2_10 d_sel2_9 d_sel2_8 d_sel2_7 d_sel2_6 d_sel2_5 d_sel2_4 d_sel2_3 d_sel2_2 d_sel2_1 d_sel2_0 d_fast d_hold] dcs_vlog
 

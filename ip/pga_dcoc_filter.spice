@@ -19,21 +19,48 @@ xih_p hb   HOLD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 xih2_n h   hb   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xih2_p h   hb   VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* glide current reference
-* L 20: long PMOS, gate at VSS, ~0.5 uA reference
-xpb  nb    VSS  VDD VDD sg13_lv_pmos w=0.3u l=20u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-* L 4: reference diode
-xnb  nb    nb   VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* glide and knee reference: rppd into an NMOS diode, ~1 uA
+xrr1 VDD   rr1  VSS rppd w=0.5u l=370u b=0
+xrr2 rr1   rr2  VSS rppd w=0.5u l=370u b=0
+xrr3 rr2   rr3  VSS rppd w=0.5u l=370u b=0
+xrr4 rr3   nb   VSS rppd w=0.5u l=370u b=0
+* gm/ID 20, L 2: reference diode, mirror master
+xnb  nb    nb   VSS VSS sg13_lv_nmos w=4u l=2u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* gm/ID 20, L 2: mirror to the PMOS diode
+xnm1 pd    nb   VSS VSS sg13_lv_nmos w=4u l=2u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* gm/ID 20, L 1: PMOS diode, mirror master
+xpd  pd    pd   VDD VDD sg13_lv_pmos w=16u l=1u ng=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
-* R3f gate g: fast rise, starved fall, hard off in HOLD
+* VR near VDD/3: rhigh divider 600k/300k
+xrv1 VDD   rv1  VSS rhigh w=0.5u l=185u b=0
+xrv2 rv1   vr   VSS rhigh w=0.5u l=185u b=0
+xrv3 vr    VSS  VSS rhigh w=0.5u l=185u b=0
+* knee K = VR + Vgs of a switch replica
+* gm/ID 20, L 1: PMOS source into K, wide for headroom
+xpk  kn    pd   VDD VDD sg13_lv_pmos w=17.6u l=1u ng=4 as=5.98p ad=5.98p ps=35.88u pd=35.88u
+* L 0.13: switch replica, diode on VR
+xnk  kn    kn   vr  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* gm/ID 20, L 2: sink from VR, equal to the replica current
+xnv  vr    nb   VSS VSS sg13_lv_nmos w=4u l=2u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* follower gate X = K - Vsg of a follower replica
+* L 0.5: follower replica, PMOS diode from K
+xpx  x     x    kn  VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* L 5: follower replica sink, ~0.1 uA
+xnx  x     nb   VSS VSS sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* R3f gate g: fast rise, two-slope fall, hard off in HOLD
 * L 0.13: pull-up, FAST
 xgu1 gu    fb   VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * L 0.13: pull-up, not HOLD
 xgu2 g     h    gu  VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* L 0.5: fast path, PMOS follower from g to the knee
+xgf  gf    x    g   VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* L 0.13: fast path enable
+xgf1 gf    fb   VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * L 0.13: starved pull-down enable
 xgd1 gd    fb   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* L 6: glide current, starved
-xgd2 g     nb   gd  VSS sg13_lv_nmos w=0.3u l=6u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* L 10: glide current, ~50 nA
+xgd2 g     nb   gd  VSS sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * L 0.13: hard pull-down in HOLD
 xgdh g     h    VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * glide capacitor, 1 pF
@@ -75,7 +102,16 @@ xc0b LPN   LPP  cap_cmim w=81.6u l=81.6u
 cw_fb  fb  VSS 1f
 cw_hb  hb  VSS 2f
 cw_h   h   VSS 1f
-cw_nb  nb  VSS 1f
+cw_nb  nb  VSS 2f
+cw_rr1 rr1 VSS 1f
+cw_rr2 rr2 VSS 1f
+cw_rr3 rr3 VSS 1f
+cw_pd  pd  VSS 2f
+cw_rv1 rv1 VSS 0.5f
+cw_vr  vr  VSS 1f
+cw_kn  kn  VSS 1f
+cw_x   x   VSS 1f
+cw_gf  gf  VSS 0.5f
 cw_gu  gu  VSS 0.5f
 cw_gd  gd  VSS 0.5f
 cw_g   g   VSS 2f

@@ -9,7 +9,7 @@
 * outputs high the sense side turns off, the controlled sinks drop to zero,
 * the fixed sinks (below the top load current) let the first-stage outputs
 * rise and the output stage pulls both outputs down: no all-high latch.
-* All currents from the IB diode (10 uA in): tail 160 uA, cascode branches
+* All currents from the IB diode (10 uA in): tail 150 uA, cascode branches
 * 2 x 40 uA, CMFB 40 uA, bias 20 uA, output stages 2 x 600 uA.
 
 .subckt pga_opamp VDD VSS INP INN OUTP OUTN VCM IB
@@ -38,15 +38,15 @@ xmp1p fp INP ts ts sg13_lv_pmos w=64u l=0.18u ng=8 as=21.76p ad=21.76p ps=128.68
 xmp1n fn INN ts ts sg13_lv_pmos w=64u l=0.18u ng=8 as=21.76p ad=21.76p ps=128.68u pd=128.68u
 
 * folding sinks: fixed part and CMFB-controlled part
-* gm/ID 13, L 0.5: fixed sink 30 uA, below the top load current
+* gm/ID 13, L 0.5: fixed sink 20 uA, below the top load current
 xmnsp fp vbn VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmnsn fn vbn VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* gm/ID 13, L 0.5: controlled sink 80 uA, short L for a high mirror pole
+* gm/ID 13, L 0.26: controlled sink 90 uA, short L for a high mirror pole
 xmncp fp vcmc VSS VSS sg13_lv_nmos w=16.25u l=0.26u ng=5 as=5.525p ad=5.525p ps=33.18u pd=33.18u
 xmncn fn vcmc VSS VSS sg13_lv_nmos w=16.25u l=0.26u ng=5 as=5.525p ad=5.525p ps=33.18u pd=33.18u
-* gm/ID 16, L 0.5: NMOS cascodes, output resistance
-xmnkp xp vbnc fp VSS sg13_lv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xmnkn xn vbnc fn VSS sg13_lv_nmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* gm/ID 16, L 0.75: NMOS cascodes, output resistance
+xmnkp xp vbnc fp VSS sg13_lv_nmos w=24u l=0.75u ng=2 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xmnkn xn vbnc fn VSS sg13_lv_nmos w=24u l=0.75u ng=2 as=8.16p ad=8.16p ps=48.68u pd=48.68u
 * gm/ID 10, L 0.5: top loads 40 uA
 xmplp tp IB VDD VDD sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xmpln tn IB VDD VDD sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
@@ -63,12 +63,12 @@ xmp2p OUTP IB VDD VDD sg13_lv_pmos w=240u l=0.5u ng=30 as=81.6p ad=81.6p ps=480.
 xmp2n OUTN IB VDD VDD sg13_lv_pmos w=240u l=0.5u ng=30 as=81.6p ad=81.6p ps=480.68u pd=480.68u
 
 * Miller compensation, nulling resistor
-* rppd ~300 ohm: Rz, zero into the left half plane
-xrzp xp zp VSS rppd w=2u l=2.1u b=0
-xrzn xn zn VSS rppd w=2u l=2.1u b=0
-* cmim Cc
-xccp zp OUTP cap_cmim w=17.3u l=17.3u
-xccn zn OUTN cap_cmim w=17.3u l=17.3u
+* rppd 2.2k: Rz, left-half-plane zero near twice the loop crossing
+xrzp xp zp VSS rppd w=1u l=8.3u b=0
+xrzn xn zn VSS rppd w=1u l=8.3u b=0
+* cmim Cc 0.39 pF
+xccp zp OUTP cap_cmim w=16u l=16u
+xccn zn OUTN cap_cmim w=16u l=16u
 * cmim Cf 0.1 pF: lead caps to the opposite inputs
 xcfp OUTP INN cap_cmim w=8.1u l=8.1u
 xcfn OUTN INP cap_cmim w=8.1u l=8.1u
@@ -83,16 +83,16 @@ xcsn OUTN sns cap_cmim w=8u l=8u
 * gm/ID 10, L 0.5: CMFB split tails 2 x 20 uA
 xmpcta ctsa IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmpctb ctsb IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* rppd: CMFB degeneration, no DC drop at balance
-xrcd ctsa ctsb VSS rppd w=1u l=38.6u b=0
+* rppd 15k: CMFB degeneration, no DC drop at balance
+xrcd ctsa ctsb VSS rppd w=1u l=58.1u b=0
 * gm/ID 16, L 0.26: CMFB pair, sense side to the sink mirror
 xmpcs vcmc sns ctsa ctsa sg13_lv_pmos w=16u l=0.26u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xmpcr vcr VCM ctsb ctsb sg13_lv_pmos w=16u l=0.26u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-* gm/ID 13, L 0.5: sink mirror input, 1:5
+* gm/ID 13, L 0.26: sink mirror input, 1:5
 xmncd vcd vcmc VSS VSS sg13_lv_nmos w=3.33u l=0.26u ng=1 as=1.1322p ad=1.1322p ps=7.34u pd=7.34u
-* gm/ID 16, L 0.5: cascode of the mirror input, drain voltage as the sinks
-xmnkr vcmc vbnc vcd VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* gm/ID 13, L 0.5: dummy diode, equal drain voltage on the reference side
+* gm/ID 16, L 0.75: cascode of the mirror input, drain voltage as the sinks
+xmnkr vcmc vbnc vcd VSS sg13_lv_nmos w=12u l=0.75u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* gm/ID 13, L 0.26: dummy diode, equal drain voltage on the reference side
 xmncr vcr vcr VSS VSS sg13_lv_nmos w=3.33u l=0.26u ng=1 as=1.1322p ad=1.1322p ps=7.34u pd=7.34u
 
 * wire loads
