@@ -54,7 +54,8 @@ def main():
             os.makedirs(run_dir, exist_ok=True)
             ties = ties_file(run_dir, code)
             run(run_dir, "ac", deck(code, ties, sweep=False))
-            freq, wave = read_wrdata(os.path.join(run_dir, "gain.wrdata"), ["gain"])
+            freq, wave = read_wrdata(os.path.join(run_dir, "gain.wrdata"), ["gain"],
+                                      min_rows=1)
             if freq.size != 1 or abs(freq[0] - 1e6) > 1:
                 raise MeasurementError(f"code {code}: no single point at 1 MHz")
             gains.append(20 * np.log10(wave["gain"][0]))

@@ -70,8 +70,8 @@ let g2dc = abs((v(OUTP) - v(OUTN)) / (v(xdut.S1P) - v(xdut.S1N)))
 ac lin 1 1meg 1meg
 let g1 = abs((v(xdut.S1P) - v(xdut.S1N)) / (v(INP) - v(INN)))
 let g2 = abs((v(OUTP) - v(OUTN)) / (v(xdut.S1P) - v(xdut.S1N)))
-let t1 = g1[0] / ac1.g1dc[0] - 1
-let t2 = g2[0] / ac1.g2dc[0] - 1
+let t1 = g1 / ac1.g1dc - 1
+let t2 = g2 / ac1.g2dc - 1
 let loop_gain = t1
 if t2 lt t1
   let loop_gain = t2

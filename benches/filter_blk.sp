@@ -5,7 +5,8 @@ filter_blk
 * xs/xf: LPP/LPN held at VCM, VOP/VON at VCM +-10 mV: R3 from the currents
 * (slow: FAST=0, fast: FAST=1). xc: C0 from an ac drive of LPP/LPN.
 * xas/xaf: VOP-VON ac drive, LPP-LPN free: RC corner, slow and fast.
-* xg: FAST falls at 1 us, path currents over time give the glide.
+* xg: FAST falls at 1 us, path currents over time give the onset (FAST
+* fall to 90 % of the R3f conductance) and the glide (90 % to 10 %).
 * xl1/xl2: HOLD=1, LPP/LPN held at VCM +-50 mV, VOP/VON 0.15 V beyond or
 * inside: the DC currents into the held nodes are the C0 leakage.
 .option gmin=1e-15

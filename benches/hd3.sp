@@ -66,7 +66,7 @@ let taps2 = (v(SEL2_0) gt vhalf) + (v(SEL2_1) gt vhalf) + (v(SEL2_2) gt vhalf) +
 * size the input for 0.3 V peak differential out
 ac lin 1 1meg 1meg
 let gsrc = abs(v(OUTP) - v(OUTN))
-let apk = 0.15 / gsrc[0]
+let apk = 0.15 / gsrc
 alter @vsp[sin] = [ 0 $&apk 1meg ]
 alter @vsn[sin] = [ 0 $&apk 1meg ]
 save v(OUTP) v(OUTN) v(INP) v(INN)

@@ -67,8 +67,8 @@ let gain_pins = abs((v(OUTP) - v(OUTN)) / (v(INP) - v(INN)))
 let gain_pins_db = db(gain_pins)
 noise v(OUTP,OUTN) vsp lin 1 1meg 1meg
 setplot noise1
-let vn_in_nv = onoise_spectrum[0] / ac1.gain_pins[0] * 1e9
-print vn_in_nv ac1.gain_pins_db taps1 taps2
+let vn_in_nv = onoise_spectrum / ac1.gain_pins * 1e9
+print vn_in_nv ac1.gain_pins_db op1.taps1 op1.taps2
 if (op1.taps1 ne 1) or (op1.taps2 ne 1)
   echo "ERROR: taps"
   quit 1

@@ -59,16 +59,15 @@ xdut  VDD 0 INP INN OUTP OUTN IBIAS VCM
 
 .control
 op
-let vhalf = v(VDD)/2
-let taps1 = (v(SEL1_0) gt vhalf) + (v(SEL1_1) gt vhalf) + (v(SEL1_2) gt vhalf) + (v(SEL1_3) gt vhalf) + (v(SEL1_4) gt vhalf) + (v(SEL1_5) gt vhalf) + (v(SEL1_6) gt vhalf) + (v(SEL1_7) gt vhalf) + (v(SEL1_8) gt vhalf) + (v(SEL1_9) gt vhalf) + (v(SEL1_10) gt vhalf) + (v(SEL1_11) gt vhalf) + (v(SEL1_12) gt vhalf)
-let taps2 = (v(SEL2_0) gt vhalf) + (v(SEL2_1) gt vhalf) + (v(SEL2_2) gt vhalf) + (v(SEL2_3) gt vhalf) + (v(SEL2_4) gt vhalf) + (v(SEL2_5) gt vhalf) + (v(SEL2_6) gt vhalf) + (v(SEL2_7) gt vhalf) + (v(SEL2_8) gt vhalf) + (v(SEL2_9) gt vhalf) + (v(SEL2_10) gt vhalf) + (v(SEL2_11) gt vhalf) + (v(SEL2_12) gt vhalf)
-
 * raise the source until the pins see 10 mV
 let vpin = v(INP) - v(INN)
 let vhalfsrc = 5m * 10.05m / vpin
 alter @vsp[dc] = $&vhalfsrc
 alter @vsn[dc] = $&vhalfsrc
 op
+let vhalf = v(VDD)/2
+let taps1 = (v(SEL1_0) gt vhalf) + (v(SEL1_1) gt vhalf) + (v(SEL1_2) gt vhalf) + (v(SEL1_3) gt vhalf) + (v(SEL1_4) gt vhalf) + (v(SEL1_5) gt vhalf) + (v(SEL1_6) gt vhalf) + (v(SEL1_7) gt vhalf) + (v(SEL1_8) gt vhalf) + (v(SEL1_9) gt vhalf) + (v(SEL1_10) gt vhalf) + (v(SEL1_11) gt vhalf) + (v(SEL1_12) gt vhalf)
+let taps2 = (v(SEL2_0) gt vhalf) + (v(SEL2_1) gt vhalf) + (v(SEL2_2) gt vhalf) + (v(SEL2_3) gt vhalf) + (v(SEL2_4) gt vhalf) + (v(SEL2_5) gt vhalf) + (v(SEL2_6) gt vhalf) + (v(SEL2_7) gt vhalf) + (v(SEL2_8) gt vhalf) + (v(SEL2_9) gt vhalf) + (v(SEL2_10) gt vhalf) + (v(SEL2_11) gt vhalf) + (v(SEL2_12) gt vhalf)
 let vin_pins_mv = (v(INP) - v(INN)) * 1000
 let vos_out_mv = abs(v(OUTP) - v(OUTN)) * 1000
 let vout_cm_v = (v(OUTP) + v(OUTN)) / 2

@@ -111,7 +111,8 @@ def main():
             run_dir = os.path.join(folder, f"ac{code}")
             os.makedirs(run_dir, exist_ok=True)
             run(run_dir, "ac", ac_deck(code, ties_file(run_dir, code)))
-            freq, wave = read_wrdata(os.path.join(run_dir, "gain.wrdata"), ["gain", "gsrc"])
+            freq, wave = read_wrdata(os.path.join(run_dir, "gain.wrdata"), ["gain", "gsrc"],
+                                      min_rows=1)
             if freq.size != 1:
                 raise MeasurementError(f"code {code}: expected one frequency")
             gain_ac[code], gain_src[code] = wave["gain"][0], wave["gsrc"][0]

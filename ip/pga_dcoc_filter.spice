@@ -4,8 +4,10 @@
 * Per side R3s (rhigh, always in) and R3f (rhigh, FAST) from VOP/VON to
 * LPP/LPN; C0 = two 10 pF cmim halves across LPP-LPN, plates swapped.
 * Switches sit at the C0 end. HOLD=1 opens both paths. When FAST falls
-* the R3f switch gate g is discharged by a small constant current into
-* cg, so the switch glides from on through subthreshold to off.
+* the R3f switch gate g falls in two slopes: a PMOS follower pulls it
+* fast to a knee K = VR + Vgs of a switch replica (VR ~ VDD/3 from a
+* divider, replica current from rhigh so K tracks R3f), then a small
+* constant current (rppd reference) glides it through subthreshold to off.
 .subckt pga_dcoc_filter VDD VSS VOP VON LPP LPN FAST HOLD
 
 * control buffers
@@ -19,34 +21,40 @@ xih_p hb   HOLD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 xih2_n h   hb   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xih2_p h   hb   VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* glide and knee reference: rppd into an NMOS diode, ~1 uA
+* glide reference: rppd into an NMOS diode, ~1.2 uA
 xrr1 VDD   rr1  VSS rppd w=0.5u l=370u b=0
 xrr2 rr1   rr2  VSS rppd w=0.5u l=370u b=0
 xrr3 rr2   rr3  VSS rppd w=0.5u l=370u b=0
 xrr4 rr3   nb   VSS rppd w=0.5u l=370u b=0
-* gm/ID 20, L 2: reference diode, mirror master
-xnb  nb    nb   VSS VSS sg13_lv_nmos w=4u l=2u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* gm/ID 20, L 2: mirror to the PMOS diode
-xnm1 pd    nb   VSS VSS sg13_lv_nmos w=4u l=2u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* gm/ID 20, L 1: PMOS diode, mirror master
-xpd  pd    pd   VDD VDD sg13_lv_pmos w=16u l=1u ng=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* L 8: glide reference diode, 8 units of 1u
+xnb  nb    nb   VSS VSS sg13_lv_nmos w=8u l=8u ng=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* knee reference: PMOS diode into rhigh, tracks R3f
+* L 2: knee reference diode, 8 units of 2u
+xpd  pd    pd   VDD VDD sg13_lv_pmos w=16u l=2u ng=8 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* rhigh 750k: knee current, ~1.1 uA
+xrk  pd    VSS  VSS rhigh w=0.5u l=231u b=0
+* L 2: copy into the NMOS sink master
+xpn  nk    pd   VDD VDD sg13_lv_pmos w=16u l=2u ng=8 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* L 8: NMOS sink master, 8 units of 1u
+xnk0 nk    nk   VSS VSS sg13_lv_nmos w=8u l=8u ng=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * VR near VDD/3: rhigh divider 600k/300k
-xrv1 VDD   rv1  VSS rhigh w=0.5u l=185u b=0
-xrv2 rv1   vr   VSS rhigh w=0.5u l=185u b=0
-xrv3 vr    VSS  VSS rhigh w=0.5u l=185u b=0
+xrv1 VDD   rv1  VSS rhigh w=0.5u l=92.5u b=0
+xrv2 rv1   vr   VSS rhigh w=0.5u l=92.5u b=0
+xrv3 vr    VSS  VSS rhigh w=0.5u l=92.5u b=0
 * knee K = VR + Vgs of a switch replica
-* gm/ID 20, L 1: PMOS source into K, wide for headroom
-xpk  kn    pd   VDD VDD sg13_lv_pmos w=17.6u l=1u ng=4 as=5.98p ad=5.98p ps=35.88u pd=35.88u
+* L 2: PMOS source into K, 9 units
+xpk  kn    pd   VDD VDD sg13_lv_pmos w=18u l=2u ng=9 as=6.12p ad=6.12p ps=36.68u pd=36.68u
 * L 0.13: switch replica, diode on VR
 xnk  kn    kn   vr  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-* gm/ID 20, L 2: sink from VR, equal to the replica current
-xnv  vr    nb   VSS VSS sg13_lv_nmos w=4u l=2u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* L 8: sink from VR, equal to the replica current
+xnv  vr    nk   VSS VSS sg13_lv_nmos w=7.6u l=8u ng=8 as=2.58p ad=2.58p ps=15.88u pd=15.88u
 * follower gate X = K - Vsg of a follower replica
 * L 0.5: follower replica, PMOS diode from K
 xpx  x     x    kn  VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* L 5: follower replica sink, ~0.1 uA
-xnx  x     nb   VSS VSS sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* L 8: follower replica sink, 1 unit
+xnx  x     nk   VSS VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * R3f gate g: fast rise, two-slope fall, hard off in HOLD
 * L 0.13: pull-up, FAST
@@ -59,8 +67,12 @@ xgf  gf    x    g   VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u
 xgf1 gf    fb   VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * L 0.13: starved pull-down enable
 xgd1 gd    fb   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* L 10: glide current, ~50 nA
-xgd2 g     nb   gd  VSS sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* L 8 x5: glide current, stack of 5 units, 1/40
+xgd2 g     nb   gd2 VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgd3 gd2   nb   gd3 VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgd4 gd3   nb   gd4 VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgd5 gd4   nb   gd5 VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgd6 gd5   nb   gd  VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * L 0.13: hard pull-down in HOLD
 xgdh g     h    VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * glide capacitor, 1 pF
@@ -107,6 +119,11 @@ cw_rr1 rr1 VSS 1f
 cw_rr2 rr2 VSS 1f
 cw_rr3 rr3 VSS 1f
 cw_pd  pd  VSS 2f
+cw_nk  nk  VSS 2f
+cw_gd2 gd2 VSS 0.5f
+cw_gd3 gd3 VSS 0.5f
+cw_gd4 gd4 VSS 0.5f
+cw_gd5 gd5 VSS 0.5f
 cw_rv1 rv1 VSS 0.5f
 cw_vr  vr  VSS 1f
 cw_kn  kn  VSS 1f

@@ -10,7 +10,7 @@ class MeasurementError(RuntimeError):
     """A bench result that cannot be measured: the run must fail."""
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, min_rows=2):
     """Read a wrdata file written as `wrdata FILE v1 v2 ...` with one x column per vector.
 
     Returns the common x axis and a dict name -> y column. ngspice writes the x axis
@@ -22,9 +22,9 @@ def read_wrdata(path, names):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as err:
         raise MeasurementError(f"{path}: unreadable ({err})") from err
-    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
+    if data.shape[0] < min_rows or data.shape[1] != 2 * len(names):
         raise MeasurementError(
-            f"{path}: expected {2 * len(names)} columns and at least 2 rows, "
+            f"{path}: expected {2 * len(names)} columns and at least {min_rows} rows, "
             f"got shape {data.shape}")
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: non-finite values")

@@ -169,3 +169,12 @@ def test_phase_margin_wrong_sign():
     f, t = loop()
     with pytest.raises(MeasurementError):
         phase_margin(f, -t)
+
+
+def test_wrdata_single_point(tmp_path):
+    path = tmp_path / "one.wrdata"
+    path.write_text("1e6 2.5 1e6 -3\n")
+    with pytest.raises(MeasurementError):
+        read_wrdata(str(path), ["a", "b"])
+    x, w = read_wrdata(str(path), ["a", "b"], min_rows=1)
+    assert x[0] == 1e6 and w["a"][0] == 2.5 and w["b"][0] == -3
