@@ -25,20 +25,22 @@ from meas.waves import MeasurementError, figure  # noqa: E402
 
 STDCELL = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                        "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+OUTPUTS = {"xstage1": ("xdut.S1P", "xdut.S1N"), "xstage2": ("OUTP", "OUTN")}
 SEL1 = [f"SEL1_{k}" for k in range(13)]
 SEL2 = [f"SEL2_{k}" for k in range(13)]
 
 
 def stage_with_breaks(text):
     """pga_stage with injection points at the op-amp outputs and the Gm inputs."""
-    opamp = re.compile(r"^(xopamp\s+VDD\s+VSS\s+VGP\s+VGN\s+)OUTP\s+OUTN(\s+.*)$", re.M)
+    opamp = re.compile(r"^(xopamp\s+VDD\s+VSS\s+VGP\s+VGN\s+)OUTP\s+OUTN\s+VCM(\s+.*)$", re.M)
     gm = re.compile(r"^(xgm\s+VDD\s+VSS\s+)LPP\s+LPN(\s+.*)$", re.M)
     if not opamp.search(text) or not gm.search(text):
         raise MeasurementError("pga_stage: op-amp or transconductor line not found")
-    text = opamp.sub(r"\1OAP OAN\2", text)
+    text = opamp.sub(r"\1OAP OAN VCMI\2", text)
     text = gm.sub(r"\1GIP GIN\2", text)
     breaks = """
 * break points
+vcmx  VCMI VCM  dc 0 ac 0
 vbrp  OAP  OUTP dc 0 ac 0
 vbrn  OAN  OUTN dc 0 ac 0
 ibrp  0    OUTP dc 0 ac 0
@@ -99,44 +101,54 @@ op
 
 def control(code, fast):
     lines = []
-    stages = ("xstage1", "xstage2")
-    loops = [("dm", "br", 180), ("cm", "br", 0)] if not fast else [("dcoc", "dc", 180)]
-    for stage in stages:
-        for loop, point, phase in loops:
+    for stage in ("xstage1", "xstage2"):
+        if fast:
+            loops = [("dcoc", "dc")]
+        else:
+            loops = [("dm", "br")]
+            lines += [f"alter @v.xdut.{stage}.vcmx[acmag] = 1",
+                      "ac dec 20 1k 3g",
+                      f"let h = v(xdut.{stage}.xopamp.sns) / v(xdut.{stage}.VCMI)",
+                      "let r = h / (1 - h)",
+                      f"wrdata cm_{stage[-1]}.wrdata real(r) imag(r)",
+                      f"alter @v.xdut.{stage}.vcmx[acmag] = 0"]
+        for loop, point in loops:
+            if point == "br":
+                a = (f"xdut.{stage}.OAP", f"xdut.{stage}.OAN")
+                b = OUTPUTS[stage]
+            else:
+                a = (f"xdut.{stage}.LPP", f"xdut.{stage}.LPN")
+                b = (f"xdut.{stage}.GIP", f"xdut.{stage}.GIN")
+            va = f"(v({a[0]}) - v({a[1]}))"
+            vb = f"(v({b[0]}) - v({b[1]}))"
+            iab = f"(i(v.xdut.{stage}.v{point}p) - i(v.xdut.{stage}.v{point}n))"
             for kind in ("v", "i"):
-                p, n = f"{point}p", f"{point}n"
-                inst = f"{kind}.xdut.{stage}.{kind}{p}", f"{kind}.xdut.{stage}.{kind}{n}"
-                lines.append(f"alter @{inst[0]}[acmag] = 1")
-                lines.append(f"alter @{inst[1]}[acmag] = 1")
-                lines.append(f"alter @{inst[1]}[acphase] = {phase}")
-                lines.append("ac dec 20 1k 3g")
-                sign = "-" if phase else "+"
-                va = f"(v(xdut.{stage}.{'OAP' if point == 'br' else 'LPP'}) {sign} v(xdut.{stage}.{'OAN' if point == 'br' else 'LPN'}))"
-                vb = f"(v(xdut.{stage}.{'OUTP' if point == 'br' else 'GIP'}) {sign} v(xdut.{stage}.{'OUTN' if point == 'br' else 'GIN'}))"
-                iab = f"(i(v.xdut.{stage}.v{p}) {sign} i(v.xdut.{stage}.v{n}))"
-                name = f"{loop}_{stage[-1]}_{kind}"
+                pos, neg = f"{kind}.xdut.{stage}.{kind}{point}p", f"{kind}.xdut.{stage}.{kind}{point}n"
+                lines += [f"alter @{pos}[acmag] = 1", f"alter @{neg}[acmag] = 1",
+                          f"alter @{neg}[acphase] = 180", "ac dec 20 1k 3g"]
                 if kind == "v":
                     lines.append(f"let r = -{va} / {vb}")
                 else:
                     lines.append(f"let r = -{iab} / ({iab} + 2)")
-                lines.append(f"wrdata {name}.wrdata real(r) imag(r)")
-                lines.append(f"alter @{inst[0]}[acmag] = 0")
-                lines.append(f"alter @{inst[1]}[acmag] = 0")
+                lines += [f"wrdata {loop}_{stage[-1]}_{kind}.wrdata real(r) imag(r)",
+                          f"alter @{pos}[acmag] = 0", f"alter @{neg}[acmag] = 0"]
     return "\n".join(lines)
 
 
+def read_complex(path):
+    if not os.path.exists(path):
+        raise MeasurementError(f"{path}: missing")
+    raw = np.loadtxt(path, ndmin=2)
+    if raw.shape[1] != 4 or raw.shape[0] < 2:
+        raise MeasurementError(f"{path}: expected 4 columns")
+    return raw[:, 0], raw[:, 1] + 1j * raw[:, 3]
+
+
 def loop_gain(folder, name):
-    data = []
-    for kind in ("v", "i"):
-        path = os.path.join(folder, f"{name}_{kind}.wrdata")
-        if not os.path.exists(path):
-            raise MeasurementError(f"{path}: missing")
-        raw = np.loadtxt(path, ndmin=2)
-        if raw.shape[1] != 4:
-            raise MeasurementError(f"{path}: expected 4 columns")
-        data.append((raw[:, 0], raw[:, 1] + 1j * raw[:, 3]))
-    freq = data[0][0]
-    tv, ti = data[0][1], data[1][1]
+    if name.startswith("cm"):
+        return read_complex(os.path.join(folder, f"{name}.wrdata"))
+    freq, tv = read_complex(os.path.join(folder, f"{name}_v.wrdata"))
+    _, ti = read_complex(os.path.join(folder, f"{name}_i.wrdata"))
     return freq, (tv * ti - 1) / (tv + ti + 2)
 
 
