@@ -86,6 +86,15 @@ def header(levels=True):
     return text
 
 
+def cosim():
+    """The co-simulated logic's subcircuit, its image path made absolute."""
+    text = (ROOT / "ip" / "dc_seq_cosim.spice").read_text()
+    image = ROOT / "build" / "rtl" / "dc_seq_cosim.vvp"
+    if not image.exists():
+        raise MeasurementError(f"{image}: missing, run make rtl")
+    return text.replace("$ROOT", str(ROOT))
+
+
 def run(folder, name, text, timeout=1800):
     """Run one deck in its own folder; fail on any ngspice error."""
     folder = pathlib.Path(folder)
@@ -96,7 +105,8 @@ def run(folder, name, text, timeout=1800):
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line]
+           if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
+           or "mismatched XSPICE/co-simulator" in line or "Unable to open input file" in line]
     if result.returncode != 0 or bad:
         raise MeasurementError(f"ngspice failed in {folder / name}.sp: {bad[:3]}")
     return log

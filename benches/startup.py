@@ -8,7 +8,7 @@ co-simulated logic serves one analysis per run)."""
 import os
 import sys
 
-from decks import DUT, LOAD, MeasurementError, ROOT, header, logic, run
+from decks import DUT, LOAD, MeasurementError, cosim, header, logic, run
 from meas.post import main as post
 
 
@@ -21,7 +21,7 @@ def deck(code):
     pins += ["vtest TEST  0 0"]
     pins += [f"vf{k}   FASTCNT{k} 0 " + (high if (100 >> k) & 1 else "0") for k in range(7, -1, -1)]
     return f"""start-up at code {code}
-{header()}.include {ROOT}/ip/dc_seq_cosim.spice
+{header()}{cosim()}
 
 * supply ramp 0 -> vdd in 10 us, bias current with it
 vdd   VDD   0 pwl(0 0 10u {{vdd}})

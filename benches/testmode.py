@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from decks import (DUT, LOAD, SUPPLY, MeasurementError, ROOT, header, logic, run, source,
+from decks import (DUT, LOAD, SUPPLY, MeasurementError, cosim, header, logic, run, source,
                    static_pins, ties_file)
 from meas.waves import figure, read_wrdata
 
@@ -71,7 +71,7 @@ def tran_deck(source_gains):
     pins += [f"vtest TEST  0 pwl(0 0 {FREEZE * 1e9:.1f}n 0 {(FREEZE + edge) * 1e9:.1f}n {{vdd}})"]
     pins += [f"vf{k}   FASTCNT{k} 0 " + ("{vdd}" if (20 >> k) & 1 else "0") for k in range(7, -1, -1)]
     text = f"""test-mode transient
-{header()}.include {ROOT}/ip/dc_seq_cosim.spice
+{header()}{cosim()}
 
 {SUPPLY}
 * source, 1 k per side, DC levels after the freeze
