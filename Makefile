@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # Makefile  build, test and sign-off of driftcancel
 # ---------------------------------------------------------------------------
+SHELL   := /bin/bash
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 BUILD   := build
@@ -52,8 +53,8 @@ signoff: signoff-opamp signoff-pga
 ci: rtl test
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
-	$(SIGNOFF) run signoff/pga_opamp.toml
-	$(SIGNOFF) run signoff/driftcancel.toml
+	time $(SIGNOFF) run signoff/pga_opamp.toml
+	time $(SIGNOFF) run signoff/driftcancel.toml
 
 # sizing tables, outside CI
 gmid:
