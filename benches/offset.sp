@@ -59,9 +59,15 @@ xdut  VDD 0 INP INN OUTP OUTN IBIAS VCM
 
 .control
 op
-* raise the source until the pins see 10 mV
-let vpin = v(INP) - v(INN)
-let vhalfsrc = 5m * 10.05m / vpin
+* raise the source until the pins see 10 mV: the pins also carry the
+* virtual grounds' offset, so the source is solved from two points
+let vp1 = v(INP) - v(INN)
+alter @vsp[dc] = 0.01
+alter @vsn[dc] = 0.01
+op
+let vp2 = v(INP) - v(INN)
+let slope = (vp2 - op1.vp1) / 10m
+let vhalfsrc = 10m + (10.05m - vp2) / slope / 2
 alter @vsp[dc] = $&vhalfsrc
 alter @vsn[dc] = $&vhalfsrc
 op

@@ -31,29 +31,32 @@ The table lists every finding.
      - SEL decodes the GAIN pins directly in reset; out of reset the old tap is added for
        one clock by a flag that reset clears.
      - Every static bench (ac, offset, noise, dcoc, hd3) prints the closed taps per stage
-       and fails unless exactly one is closed. Logic bench: not yet (logic bench).
+       and fails unless exactly one is closed; ``cosim_proof`` checks the overlap of one
+       clock in a transient. Logic bench: not yet (logic bench).
    * - DR2
      - HD3 was budgeted with the loop gain at 1 MHz; the third harmonic sees the smaller
        loop gain at 3 MHz, so a -30 dBc output stage gives -44 to -41 dBc.
      - serious
      - Op-amp open-loop HD3 at most -40 dBc at 0.3 Vpk, 1 MHz, into its real load at
        slow_cold, with output branches of at least 0.45 mA per side.
-     - ``opamp_ol`` prints ``hd3ol_dbc``; ``hd3`` bench at every corner.
+     - Row ``opamp_hd3_open_loop`` (``opamp_ol.hd3ol_dbc``, at most -40 dBc at every
+       corner); row ``hd3_48db`` at every corner.
    * - DR3
      - Absolute gain had no budget: a simple two-stage op-amp loaded by the next ladder
        has 40 to 49 dB of loaded gain, and code 24 reads 1.6 to 2.8 dB low.
      - serious
      - Cascoded first stage, loaded A0 of at least 58 dB at tt; stage 2 uses a 40 kOhm
        ladder to lighten stage 1's load.
-     - ``opamp_ol`` prints the loaded ``a0_db``; ``ac`` prints the gain of every code;
-       ``function`` rows.
+     - Rows ``opamp_loaded_gain`` (52 dB, every corner) and ``opamp_loaded_gain_typ``
+       (58 dB, tt); ``stability`` prints each stage's loop gain at 1 kHz; ``ac`` prints
+       the gain of every code; ``function`` rows.
    * - DR4
      - With both outputs high the ladder lifts the virtual ground beyond the PMOS pair's
        reach; the second stage stays off and the state holds.
      - serious
      - Output-CM clamp in the op-amp pulls the outputs down whatever the first stage does.
-     - ``startup`` at codes 0 and 12; its operating point started with every output at
-       1.1 V must return to VCM (``op_cm_err_mv``).
+     - ``startup`` row at codes 0 and 12; row ``latch_high_start``: an operating point
+       started with every output at 1.1 V must return to within 50 mV of VCM.
    * - DR5
      - A hard fast-to-slow switch freezes the 1 MHz ripple on C0; the transconductor turns
        it into a DC step of up to 0.3 V at the output, decaying for 25 to 40 us.
@@ -83,18 +86,20 @@ The table lists every finding.
        230 us.
      - moderate
      - The synchronised fall of TEST loads the fast-window counter.
-     - In the RTL. Logic bench case: not yet (logic bench).
+     - In the RTL; ``cosim_proof`` shows a fast window after the fall of TEST (row
+       ``cosim_transient``). Logic bench case: not yet (logic bench).
    * - DR10
      - Function bench slots of 4 us put fast mode inside the DFT window.
      - moderate
-     - Slots of 12 us: FASTCNT = 60, the glide, 1 us, then a 2 us detrended window.
+     - Slots of 14 us: FASTCNT = 60, the glide, 1 us, then a 2 us detrended window.
      - ``function`` bench design.
    * - DR11
      - The 0 dB stability fix lived outside the op-amp, so the op-amp alone showed 27 to
        48 degrees of margin.
      - moderate
      - Cf of 0.1 pF inside the op-amp cell.
-     - ``opamp_loop`` (``opamp_pm``); ``stability`` at codes 0, 12 and 24.
+     - ``opamp_loop`` (``opamp_pm``); ``stability`` at codes 0, 12 and 24
+       (``pm_differential``, ``pm_differential_typ``).
    * - DR12
      - Synthesised logic as transistors in every static bench breaks the CPU budget.
      - moderate
@@ -105,7 +110,7 @@ The table lists every finding.
      - A 285 Ohm segment of at least 2 squares is impossible in one strip.
      - moderate
      - Short segments from parallel strips.
-     - ``ladder_blk`` (``ratio_err_db``); ``ac`` (``step_error``).
+     - Row ``ladder_ratio`` (``ladder_blk.ratio_err_db``); row ``step_error``.
    * - R2-1
      - GAIN, TEST and RSTN have no timing to CLK. A GAIN change at a CLK edge can be
        captured by the history flops while the compare path still sees the old code, so
@@ -114,7 +119,8 @@ The table lists every finding.
      - GAIN, TEST and the reset release are each synchronised by two flops; a code is
        accepted when two successive samples agree, and SEL and the counter load follow
        the accepted code. The pins are decoded directly only in reset.
-     - In the RTL. Logic bench case with a change at the clock edge: not yet (logic bench).
+     - In the RTL; ``cosim_proof`` changes GAIN right at a CLK edge and sees the full
+       fast window (row ``cosim_transient``). Logic bench case: not yet (logic bench).
    * - R2-2
      - In test mode the outputs move about 0.15 V from C0, so the off switches no longer
        sit at Vds = 0. An error of 2 fC on stage 1's C0 already costs the 0.3 dB limit;
@@ -122,4 +128,5 @@ The table lists every finding.
      - moderate
      - C0 leakage measured at fast_hot with the outputs displaced both ways; the datasheet
        states the longest hold time from it.
-     - ``filter_blk`` prints ``leak_pa`` and ``hold_ms`` at every corner.
+     - Row ``test_mode_hold`` (``filter_blk.hold_ms``, at least 1 ms at every corner).
+       Unmet at fast_hot (0.40 ms, 5 pA); listed in ``signoff/pending``.
