@@ -7,42 +7,16 @@ import sys
 
 import numpy as np
 
-from decks import (DUT, LOAD, SUPPLY, MeasurementError, header, logic, run, source,
-                   static_pins, ties_file)
+from decks import MeasurementError, run, static_deck, ties_file
 from meas.gain import step_error, upper_3db
 from meas.waves import figure, read_wrdata
-
-TAPS = ("let vhalf = v(VDD)/2\n"
-        + "".join(f"let t1_{k} = v(SEL1_{k}) gt vhalf\nlet t2_{k} = v(SEL2_{k}) gt vhalf\n"
-                  for k in range(13))
-        + "let taps1 = " + " + ".join(f"t1_{k}" for k in range(13)) + "\n"
-        + "let taps2 = " + " + ".join(f"t2_{k}" for k in range(13)) + "\n")
 
 
 def deck(code, ties, sweep):
     analysis = "ac dec 20 1k 1g" if sweep else "ac lin 1 1meg 1meg"
-    return f"""ac at code {code}
-{header()}.include {ties}
-
-{SUPPLY}
-{source()}
-{LOAD}
-{static_pins(code)}
-{logic("dc_seq_ties")}
-{DUT}
-.control
-op
-{TAPS}print taps1 taps2
-if (taps1 ne 1) or (taps2 ne 1)
-  echo "ERROR: taps"
-  quit 1
-end
-{analysis}
+    return static_deck(f"ac at code {code}", code, ties, f"""{analysis}
 let gain = abs((v(OUTP) - v(OUTN)) / (v(INP) - v(INN)))
-wrdata gain.wrdata gain
-.endc
-.end
-"""
+wrdata gain.wrdata gain""")
 
 
 def main():

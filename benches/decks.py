@@ -68,6 +68,37 @@ def static_pins(code):
     return "\n".join(lines) + "\n"
 
 
+TAPS = ("let vhalf = v(VDD)/2\n"
+        + "".join(f"let t1_{k} = v(SEL1_{k}) gt vhalf\nlet t2_{k} = v(SEL2_{k}) gt vhalf\n"
+                  for k in range(13))
+        + "let taps1 = " + " + ".join(f"t1_{k}" for k in range(13)) + "\n"
+        + "let taps2 = " + " + ".join(f"t2_{k}" for k in range(13)) + "\n")
+
+
+def static_deck(title, code, ties, analysis):
+    """Whole IP at one code, control nets held by tie cells; one tap per stage checked."""
+    return f"""{title}
+{header()}.include {ties}
+
+{SUPPLY}
+{source()}
+{LOAD}
+{static_pins(code)}
+{logic("dc_seq_ties")}
+{DUT}
+.control
+op
+{TAPS}print taps1 taps2
+if (taps1 ne 1) or (taps2 ne 1)
+  echo "ERROR: taps"
+  quit 1
+end
+{analysis}
+.endc
+.end
+"""
+
+
 def ties_file(folder, code, test=0):
     """Tie-cell stand-in for the logic at one code, from the RTL's decode in reset."""
     path = pathlib.Path(folder) / f"ties_code{code}.spice"

@@ -11,8 +11,8 @@ import sys
 
 import numpy as np
 
-from decks import (DUT, LOAD, SUPPLY, MeasurementError, cosim, header, logic, run, source,
-                   static_pins, ties_file)
+from decks import (DUT, LOAD, SUPPLY, MeasurementError, cosim, header, logic, run,
+                   static_deck, ties_file)
 from meas.waves import figure, read_wrdata
 
 FREEZE = 30e-6          # TEST rises; the fast window and the glide are over by then
@@ -23,24 +23,11 @@ OUT_STEP = 0.15         # differential output swing of each level from the froze
 
 
 def ac_deck(code, ties):
-    return f"""test-mode reference gain at code {code}
-{header()}.include {ties}
-
-{SUPPLY}
-{source()}
-{LOAD}
-{static_pins(code)}
-{logic("dc_seq_ties")}
-{DUT}
-.control
-op
-ac lin 1 1meg 1meg
+    return static_deck(f"test-mode reference gain at code {code}", code, ties,
+                       """ac lin 1 1meg 1meg
 let gain = abs((v(OUTP) - v(OUTN)) / (v(INP) - v(INN)))
 let gsrc = abs(v(OUTP) - v(OUTN))
-wrdata gain.wrdata gain gsrc
-.endc
-.end
-"""
+wrdata gain.wrdata gain gsrc""")
 
 
 def pwl(points):
