@@ -27,7 +27,7 @@ def main():
             run_dir = os.path.join(folder, f"code{code}")
             os.makedirs(run_dir, exist_ok=True)
             ties = ties_file(run_dir, code)
-            run(run_dir, "ac", deck(code, ties, sweep=False))
+            run(run_dir, "ac", deck(code, ties, sweep=False), static=True)
             freq, wave = read_wrdata(os.path.join(run_dir, "gain.wrdata"), ["gain"],
                                       min_rows=1)
             if freq.size != 1 or abs(freq[0] - 1e6) > 1:
@@ -39,7 +39,7 @@ def main():
                   figure("gain_err_c24_db", gains[24] - 48.0)]
         run_dir = os.path.join(folder, "sweep24")
         os.makedirs(run_dir, exist_ok=True)
-        run(run_dir, "ac", deck(24, ties_file(run_dir, 24), sweep=True))
+        run(run_dir, "ac", deck(24, ties_file(run_dir, 24), sweep=True), static=True)
         freq, wave = read_wrdata(os.path.join(run_dir, "gain.wrdata"), ["gain"])
         lines.append(figure("bw48_mhz", upper_3db(freq, 20 * np.log10(wave["gain"]), 1e6) / 1e6))
     except (MeasurementError, OSError) as err:

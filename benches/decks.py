@@ -86,6 +86,11 @@ def static_deck(title, code, ties, analysis):
 {static_pins(code)}
 {logic("dc_seq_ties")}
 {DUT}
+* KLU and a 1 GOhm shunt on every node: without them the operating point
+* fails at slow_cold on the megohm R3 strings; the shunts move the output by
+* about 4 mV at 48 dB and the 1 MHz gains by under 0.001 dB
+.option klu rshunt=1e9
+
 .control
 op
 {TAPS}print taps1 taps2
@@ -126,8 +131,11 @@ def cosim():
     return text.replace("$ROOT", str(ROOT))
 
 
-def run(folder, name, text, timeout=1800):
-    """Run one deck in its own folder; fail on any ngspice error."""
+def run(folder, name, text, timeout=1800, static=False):
+    """Run one deck in its own folder; fail on any ngspice error.
+
+    A static deck also fails when its operating point fell back to a transient one.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
@@ -138,6 +146,8 @@ def run(folder, name, text, timeout=1800):
     bad = [line for line in log.splitlines()
            if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
            or "mismatched XSPICE/co-simulator" in line or "Unable to open input file" in line]
+    if static and "Transient op started" in log:
+        bad.append("operating point did not converge (transient op used)")
     if result.returncode != 0 or bad:
         raise MeasurementError(f"ngspice failed in {folder / name}.sp: {bad[:3]}")
     return log

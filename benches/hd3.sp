@@ -57,6 +57,11 @@ xdut  VDD 0 INP INN OUTP OUTN IBIAS VCM
 + SEL2_0 SEL2_1 SEL2_2 SEL2_3 SEL2_4 SEL2_5 SEL2_6 SEL2_7 SEL2_8 SEL2_9 SEL2_10 SEL2_11 SEL2_12
 + FAST HOLD driftcancel
 
+* KLU and a 100 GOhm shunt on every node: without them the operating point
+* fails at slow_cold on the megohm R3 strings; the shunts move the output by
+* about 0.04 mV at 48 dB
+.option klu rshunt=1e11
+
 .control
 op
 let vhalf = v(VDD)/2

@@ -1,6 +1,6 @@
 latch
 * ---------------------------------------------------------------------------
-* latch.sp  operating point started with every output high
+* latch.sp  outputs started near VDD must return to VCM
 * ---------------------------------------------------------------------------
 
 .include $ROOT/ip/pga_stage.spice
@@ -55,17 +55,36 @@ xdut  VDD 0 INP INN OUTP OUTN IBIAS VCM
 + SEL2_0 SEL2_1 SEL2_2 SEL2_3 SEL2_4 SEL2_5 SEL2_6 SEL2_7 SEL2_8 SEL2_9 SEL2_10 SEL2_11 SEL2_12
 + FAST HOLD driftcancel
 
-* both stages' outputs started near VDD
-.nodeset v(OUTP)=1.1 v(OUTN)=1.1 v(xdut.S1P)=1.1 v(xdut.S1N)=1.1
+* both stages' outputs held near VDD for the initial solution, then released
+.ic v(OUTP)=1.1 v(OUTN)=1.1 v(xdut.S1P)=1.1 v(xdut.S1N)=1.1
+
+* KLU and a 100 GOhm shunt on every node: without them the operating point
+* fails at slow_cold on the megohm R3 strings; the shunts move the output by
+* about 0.04 mV at 48 dB
+.option klu rshunt=1e11
 
 .control
-op
-let op_cm_err_mv = abs((v(OUTP) + v(OUTN)) / 2 - v(VCM)) * 1000
-let op_cm1_err_mv = abs((v(xdut.S1P) + v(xdut.S1N)) / 2 - v(VCM)) * 1000
-let op_dm_mv = abs(v(OUTP) - v(OUTN)) * 1000
-print op_cm_err_mv op_cm1_err_mv op_dm_mv
+save v(OUTP) v(OUTN) v(VCM) v(xdut.S1P) v(xdut.S1N)
+tran 2n 12u 0 2n
+let cmv2 = (v(OUTP) + v(OUTN)) / 2 - v(VCM)
+let cmv1 = (v(xdut.S1P) + v(xdut.S1N)) / 2 - v(VCM)
+let dmv2 = v(OUTP) - v(OUTN)
+let cmo2 = (v(OUTP) + v(OUTN)) / 2
+meas tran cm2 avg cmv2 from=11u to=12u
+meas tran cm1 avg cmv1 from=11u to=12u
+meas tran dm2 avg dmv2 from=11u to=12u
+meas tran start2 find cmo2 at=0
+let op_cm_err_mv = abs(cm2) * 1000
+let op_cm1_err_mv = abs(cm1) * 1000
+let op_dm_mv = abs(dm2) * 1000
+let start_v = start2
+print op_cm_err_mv op_cm1_err_mv op_dm_mv start_v
+if (start_v lt 0.9)
+  echo "ERROR: outputs did not start near VDD"
+  quit 1
+end
 if (op_cm_err_mv gt 50) or (op_cm1_err_mv gt 50)
-  echo "ERROR: operating point latched high"
+  echo "ERROR: outputs stayed high"
   quit 1
 end
 .endc

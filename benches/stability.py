@@ -91,6 +91,11 @@ cln   OUTN  0   100f
 {ties(code, fast)}
 xdut  VDD 0 INP INN OUTP OUTN IBIAS VCM {' '.join(SEL1)}
 + {' '.join(SEL2)} FAST HOLD driftcancel
+* KLU and a 1 GOhm shunt on every node: without them the operating point
+* fails at slow_cold on the megohm R3 strings; the shunts move the output by
+* about 4 mV at 48 dB and the 1 MHz gains by under 0.001 dB
+.option klu rshunt=1e9
+
 .control
 op
 {control(code, fast)}
@@ -170,7 +175,8 @@ def main():
                                 text=True, timeout=1800)
         with open(os.path.join(run, "run.log"), "w") as handle:
             handle.write(result.stdout + result.stderr)
-        if result.returncode != 0 or "error" in result.stderr.lower():
+        if (result.returncode != 0 or "error" in result.stderr.lower()
+                or "Transient op started" in result.stdout + result.stderr):
             print(f"ERROR: ngspice failed at code {code}, see {run}/run.log", file=sys.stderr)
             return 1
         try:

@@ -97,7 +97,7 @@ def main():
         for code in range(25):
             run_dir = os.path.join(folder, f"ac{code}")
             os.makedirs(run_dir, exist_ok=True)
-            run(run_dir, "ac", ac_deck(code, ties_file(run_dir, code)))
+            run(run_dir, "ac", ac_deck(code, ties_file(run_dir, code)), static=True)
             freq, wave = read_wrdata(os.path.join(run_dir, "gain.wrdata"), ["gain", "gsrc"],
                                       min_rows=1)
             if freq.size != 1:

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 """Post scripts of the transient benches.
 
+    python3 -m meas.post opcheck RUNDIR
     python3 -m meas.post hd3 RUNDIR
     python3 -m meas.post settle RUNDIR --t0 2e-6
     python3 -m meas.post function RUNDIR --codes 0 6 12 18 24 --windows 8e-6 20e-6 ...
@@ -29,7 +30,24 @@ def run_dir(path):
     return path
 
 
+def check_op(folder):
+    """An operating point that fell back to a transient one leaves C0 charging: fail."""
+    log = os.path.join(folder, "run.log")
+    if not os.path.exists(log):
+        raise MeasurementError(f"{log}: missing")
+    with open(log, errors="replace") as handle:
+        text = handle.read()
+    if "Transient op started" in text or "source stepping failed" in text:
+        raise MeasurementError("operating point did not converge (transient op used)")
+    return []
+
+
+def opcheck(args):
+    return check_op(run_dir(args.dir))
+
+
 def hd3(args):
+    check_op(run_dir(args.dir))
     t, w = read_wrdata(os.path.join(run_dir(args.dir), "hd3.wrdata"), ["out", "pins"])
     end = 8 * np.floor(t[-1] * TONE_HZ / 8 + 1e-6) / TONE_HZ
     start = end - 4 / TONE_HZ
@@ -87,6 +105,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     sub = parser.add_subparsers(dest="what", required=True)
+    p = sub.add_parser("opcheck")
+    p.add_argument("dir", nargs="?")
     p = sub.add_parser("hd3")
     p.add_argument("dir", nargs="?")
     p = sub.add_parser("settle")
@@ -105,7 +125,7 @@ def main(argv=None):
     p.add_argument("--span", type=float, default=2e-6)
     args = parser.parse_args(argv)
     try:
-        lines = {"hd3": hd3, "settle": settle, "function": function,
+        lines = {"opcheck": opcheck, "hd3": hd3, "settle": settle, "function": function,
                  "startup": startup}[args.what](args)
     except MeasurementError as err:
         print(f"ERROR: {err}", file=sys.stderr)

@@ -19,7 +19,21 @@ def figures(capsys):
     return {k.strip(): float(v) for k, v in (line.split("=") for line in out.splitlines())}
 
 
+def test_opcheck(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("Note: Starting dynamic gmin stepping\n"
+                                      "Note: Dynamic gmin stepping completed\n")
+    assert main(["opcheck", str(tmp_path)]) == 0
+    (tmp_path / "run.log").write_text("Warning: source stepping failed\n"
+                                      "Note: Transient op started\n")
+    assert main(["opcheck", str(tmp_path)]) == 1
+
+
+def test_opcheck_missing_log(tmp_path):
+    assert main(["opcheck", str(tmp_path)]) == 1
+
+
 def test_hd3_known(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("Note: Dynamic gmin stepping completed\n")
     t = np.linspace(0, 8e-6, 16001)
     out = 0.3 * np.sin(2 * np.pi * F * t) + 0.003 * np.sin(6 * np.pi * F * t)
     write(tmp_path / "hd3.wrdata", t, out, out / 250)
@@ -30,6 +44,7 @@ def test_hd3_known(tmp_path, capsys):
 
 
 def test_hd3_missing(tmp_path):
+    (tmp_path / "run.log").write_text("\n")
     assert main(["hd3", str(tmp_path)]) == 1
 
 

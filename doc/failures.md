@@ -61,3 +61,13 @@ simulations with the kit's models.
   loop, which senses inside the cell, closed; the first reading was the small ladder
   common-mode path (T = -0.03). The stability bench now injects in series with each op-amp's
   VCM input and takes T = H/(1 - H) from the sense node.
+- **Operating points at slow_cold falling back to a transient one.** At -40 C the sparse
+  solver's Newton, gmin and source stepping all failed on several static decks (singular
+  matrices at the internal nodes of the 1 MOhm rhigh segments of R3s), and ngspice silently
+  used a pseudo-transient whose C0 had not settled: one offset sample read 836 mV instead
+  of 8.7 mV. Static decks now use KLU, 1000 DC iterations and a shunt on every node
+  (100 GOhm where DC figures are read, 0.04 mV at the output; 1 GOhm in the AC-only
+  scripted decks), and every static run fails if its log shows the transient fallback.
+- **Offset bench input below 10 mV with mismatch.** The pins also carry the virtual
+  grounds' offset, so scaling the source once from one operating point missed the 10 mV
+  by up to 17 %. The source is now solved from two operating points.
