@@ -58,10 +58,10 @@ xdut  VDD 0 INP INN OUTP OUTN IBIAS VCM
 * both stages' outputs held near VDD for the initial solution, then released
 .ic v(OUTP)=1.1 v(OUTN)=1.1 v(xdut.S1P)=1.1 v(xdut.S1N)=1.1
 
-* KLU and a 100 GOhm shunt on every node: without them the operating point
-* fails at slow_cold on the megohm R3 strings; the shunts move the output by
-* about 0.04 mV at 48 dB
-.option klu rshunt=1e11
+* KLU and a 1 GOhm shunt on every node: without them the held initial solution
+* fails at fast_hot and slow_cold; the shunts move the final common mode by
+* about 3 mV
+.option klu rshunt=1e9
 
 .control
 save v(OUTP) v(OUTN) v(VCM) v(xdut.S1P) v(xdut.S1N)

@@ -73,13 +73,21 @@ user and system time of both `signoff run` commands.
 ## 5. Notes on the simulations
 
 The logic runs in ngspice through d_cosim with Icarus wherever it acts (idd, settle,
-function, testmode transient, startup). d_cosim sets no output at an operating point and
-serves one analysis per ngspice run, so the static benches (ac, offset, noise, dcoc, hd3,
-latch, stability and the AC part of testmode) hold the control nets with the kit's tie
-cells, chosen from the RTL's own decode with RSTN low (`tools/seq_ties.py`, run by
-`make rtl` or by the scripted benches). The logic does not act in those benches. The
-supply current of the idd bench is the analog supply only; the co-simulated logic draws
-no current.
+function, the testmode transient, startup). d_cosim sets no output at an operating point
+and serves one analysis per ngspice run, so the benches in which the logic need not act
+(ac, offset, noise, dcoc, hd3, latch, stability and the AC part of testmode) hold the
+control nets with the kit's tie cells, chosen from the RTL's own decode with RSTN low
+(`tools/seq_ties.py`, run by `make rtl` or by the scripted benches). The supply current
+of the idd bench is the analog supply only; the co-simulated logic draws no current.
+
+At slow_cold the sparse solver finds no operating point for several static decks and
+ngspice then silently takes a pseudo-transient one. The static decks therefore use KLU,
+1000 DC iterations and a shunt resistor from every node to ground: 100 GOhm where a DC
+figure is read (offset, dcoc, hd3; 0.04 mV at the output), 1 GOhm in the latch bench
+(final common mode moved by about 3 mV) and in the scripted AC decks (1 MHz gains moved
+by under 0.001 dB). Every static run fails if the
+pseudo-transient fallback appears in its log. The noise bench keeps the sparse solver,
+because KLU breaks `.noise`.
 
 Input-referred noise is estimated from `.noise`, which ngspice offers without periodic
 analysis. The source resistors are noiseless there.
