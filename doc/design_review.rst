@@ -5,8 +5,8 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by working concrete cases through it
-by hand and with small numeric models. A second reading of the plan against the
+Before design work began, concrete cases were worked through the plan by hand and with
+small numeric models. A second reading of the plan against the
 specification added two cases (R2-1, R2-2). Each finding below gives the failing case,
 its severity, the fix carried into the design, and the test or run that now covers it.
 "Not yet" names the part that is still to be built; such items are also in
