@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
 import seq_ties  # noqa: E402
+from meas.post import op_fell_back  # noqa: E402
 from meas.waves import MeasurementError  # noqa: E402
 
 SEL1 = " ".join(f"SEL1_{k}" for k in range(13))
@@ -146,7 +147,8 @@ def run(folder, name, text, timeout=1800, static=False):
     bad = [line for line in log.splitlines()
            if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
            or "mismatched XSPICE/co-simulator" in line or "Unable to open input file" in line]
-    if static and "Transient op started" in log:
+    bad += [line for line in result.stderr.splitlines() if "error" in line.lower()]
+    if static and op_fell_back(log):
         bad.append("operating point did not converge (transient op used)")
     if result.returncode != 0 or bad:
         raise MeasurementError(f"ngspice failed in {folder / name}.sp: {bad[:3]}")

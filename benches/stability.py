@@ -12,22 +12,17 @@ broken in fast mode at code 24.
 """
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, ROOT)
-
-from meas.gain import phase_margin  # noqa: E402
-from meas.waves import MeasurementError, figure  # noqa: E402
+from decks import DUT, LOAD, ROOT, SUPPLY, MeasurementError, header, run
+from meas.gain import phase_margin
+from meas.waves import figure
 
 STDCELL = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                        "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 OUTPUTS = {"xstage1": ("xdut.S1P", "xdut.S1N"), "xstage2": ("OUTP", "OUTN")}
-SEL1 = [f"SEL1_{k}" for k in range(13)]
-SEL2 = [f"SEL2_{k}" for k in range(13)]
 
 
 def stage_with_breaks(text):
@@ -68,29 +63,22 @@ def tie(high):
     return "sg13g2_tiehi" if high else "sg13g2_tielo"
 
 
-def deck(code, fast, header, netlist):
-    stage = stage_with_breaks(open(os.path.join(ROOT, "ip/pga_stage.spice")).read())
-    top = open(os.path.join(ROOT, "ip/driftcancel.spice")).read()
+def deck(code, fast):
+    stage = stage_with_breaks((ROOT / "ip" / "pga_stage.spice").read_text())
+    top = (ROOT / "ip" / "driftcancel.spice").read_text()
     return f"""stability at code {code}
-.include {header}
-.include {netlist}
-.include {STDCELL}
+{header(levels=False)}.include {STDCELL}
 {stage}
 {top}
-vdd   VDD   0 {{vdd}}
-iib   IBIAS 0 10u
-rib   IBIAS 0 10meg
-cib   IBIAS 0 1p
+{SUPPLY}
+* source at rest, 1 k per side
 vcmi  CMI   0 {{vdd/3}}
 rsp   CMI   INP 1k
 rsn   CMI   INN 1k
-rlp   OUTP  LDC 2k
-rln   OUTN  LDC 2k
-clp   OUTP  0   100f
-cln   OUTN  0   100f
+
+{LOAD}
 {ties(code, fast)}
-xdut  VDD 0 INP INN OUTP OUTN IBIAS VCM {' '.join(SEL1)}
-+ {' '.join(SEL2)} FAST HOLD driftcancel
+{DUT}
 * KLU and a 1 GOhm shunt on every node: without them the operating point
 * fails at slow_cold on the megohm R3 strings; the shunts move the output by
 * about 4 mV at 48 dB and the 1 MHz gains by under 0.001 dB
@@ -158,31 +146,16 @@ def loop_gain(folder, name):
 
 
 def main():
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    if not header or not netlist:
-        print("ERROR: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
-        return 1
     pm = {"dm": [], "cm": [], "dcoc": []}
     figures = []
-    for code, fast in ((0, False), (12, False), (24, False), (24, True)):
-        run = os.path.join(folder, f"code{code}{'_fast' if fast else ''}")
-        os.makedirs(run, exist_ok=True)
-        with open(os.path.join(run, "run.sp"), "w") as handle:
-            handle.write(deck(code, fast, header, netlist))
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True,
-                                text=True, timeout=1800)
-        with open(os.path.join(run, "run.log"), "w") as handle:
-            handle.write(result.stdout + result.stderr)
-        if (result.returncode != 0 or "error" in result.stderr.lower()
-                or "Transient op started" in result.stdout + result.stderr):
-            print(f"ERROR: ngspice failed at code {code}, see {run}/run.log", file=sys.stderr)
-            return 1
-        try:
+    try:
+        for code, fast in ((0, False), (12, False), (24, False), (24, True)):
+            run_dir = os.path.join(folder, f"code{code}{'_fast' if fast else ''}")
+            run(run_dir, "run", deck(code, fast), static=True)
             for loop in (("dcoc",) if fast else ("dm", "cm")):
                 for stage in "12":
-                    freq, t = loop_gain(run, f"{loop}_{stage}")
+                    freq, t = loop_gain(run_dir, f"{loop}_{stage}")
                     margin, unity = phase_margin(freq, t)
                     pm[loop].append(margin)
                     tag = f"{loop}{stage}_c{code}"
@@ -190,12 +163,12 @@ def main():
                     figures.append(figure(f"ugf_{tag}_mhz", unity / 1e6))
                     if loop == "dm":
                         figures.append(figure(f"t0_{tag}_db", 20 * np.log10(abs(t[0]))))
-        except MeasurementError as err:
-            print(f"ERROR: code {code}: {err}", file=sys.stderr)
-            return 1
-    figures.append(figure("pm_dm_deg", min(pm["dm"])))
-    figures.append(figure("pm_cm_deg", min(pm["cm"])))
-    figures.append(figure("pm_dcoc_deg", min(pm["dcoc"])))
+        figures.append(figure("pm_dm_deg", min(pm["dm"])))
+        figures.append(figure("pm_cm_deg", min(pm["cm"])))
+        figures.append(figure("pm_dcoc_deg", min(pm["dcoc"])))
+    except (MeasurementError, OSError) as err:
+        print(f"ERROR: {err}", file=sys.stderr)
+        return 1
     print("\n".join(figures))
     return 0
 

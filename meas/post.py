@@ -30,15 +30,19 @@ def run_dir(path):
     return path
 
 
+def op_fell_back(log_text):
+    """True when ngspice replaced a failed operating point by a pseudo-transient one."""
+    return "Transient op started" in log_text or "source stepping failed" in log_text
+
+
 def check_op(folder):
     """An operating point that fell back to a transient one leaves C0 charging: fail."""
     log = os.path.join(folder, "run.log")
     if not os.path.exists(log):
         raise MeasurementError(f"{log}: missing")
     with open(log, errors="replace") as handle:
-        text = handle.read()
-    if "Transient op started" in text or "source stepping failed" in text:
-        raise MeasurementError("operating point did not converge (transient op used)")
+        if op_fell_back(handle.read()):
+            raise MeasurementError("operating point did not converge (transient op used)")
     return []
 
 
