@@ -79,7 +79,7 @@ Configuration `signoff/pga_opamp.toml`:
 |---|---|---|---|---|---|---|---|
 | differential phase margin of the op-amp alone in kit resistors equal to the 0 dB network (10 k and 10 k per side), loaded as stage 2 | at least 50 | 76.59 | deg | fast_hot | 76.59 | 82.135 | met on the schematic |
 
-Run: CI run of .ci/run on a clean clone of commit 8d45b22 with an empty HOME, 2026-12-23, schematic figures. CPU time of both `signoff run` commands: 88 CPU-minutes.
+Run: CI run of .ci/run on a clean clone of commit c3b384c with an empty HOME, 2026-12-23, schematic figures. CPU time of both `signoff run` commands: 103 CPU-minutes.
 <!-- table end -->
 
 Figures not yet met, and parts not yet built, are listed in `signoff/pending`, which CI
