@@ -94,31 +94,4 @@ xmncd vcd vcmc VSS VSS sg13_lv_nmos w=3.33u l=0.26u ng=1 as=1.1322p ad=1.1322p p
 xmnkr vcmc vbnc vcd VSS sg13_lv_nmos w=12u l=0.75u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 * gm/ID 13, L 0.26: dummy diode, equal drain voltage on the reference side
 xmncr vcr vcr VSS VSS sg13_lv_nmos w=3.33u l=0.26u ng=1 as=1.1322p ad=1.1322p ps=7.34u pd=7.34u
-
-* wire loads
-cw_ib IB VSS 10f
-cw_vbnc vbnc VSS 3f
-cw_vbn vbn VSS 5f
-cw_pbx pbx VSS 2f
-cw_pbc pbc VSS 4f
-cw_ts ts VSS 6f
-cw_fp fp VSS 4f
-cw_fn fn VSS 4f
-cw_xp xp VSS 5f
-cw_xn xn VSS 5f
-cw_tp tp VSS 2f
-cw_tn tn VSS 2f
-cw_zp zp VSS 2f
-cw_zn zn VSS 2f
-cw_outp OUTP VSS 10f
-cw_outn OUTN VSS 10f
-cw_inp INP VSS 6f
-cw_inn INN VSS 6f
-cw_sns sns VSS 4f
-cw_ctsa ctsa VSS 2f
-cw_ctsb ctsb VSS 2f
-cw_vcr vcr VSS 2f
-cw_vcd vcd VSS 2f
-cw_vcmc vcmc VSS 4f
-cw_vcm VCM VSS 4f
 .ends pga_opamp
