@@ -1,14 +1,7 @@
 * ---------------------------------------------------------------------------
 * pga_dcoc_filter.spice  offset-loop low-pass, R3 slow/fast, C0 and hold
 * ---------------------------------------------------------------------------
-* Per side R3s (rhigh, always in) and R3f (rhigh, FAST) from VOP/VON to
-* LPP/LPN; C0 = two 10 pF cmim halves across LPP-LPN, plates swapped.
-* Switches sit at the C0 end. HOLD=1 opens both paths. When FAST falls
-* the R3f switch gate g falls in two slopes: a PMOS follower pulls it
-* fast to a knee K = VR + Vgs of a switch replica (VR ~ VDD/3 from a
-* divider, replica current from rhigh so K tracks R3f), then a small
-* constant current (rppd reference) glides it through subthreshold to off.
-.subckt pga_dcoc_filter VDD VSS VOP VON LPP LPN FAST HOLD
+.subckt pga_dcoc_filter VDD VSS VOP VON LPP LPN VCM FAST HOLD
 
 * control buffers
 * L 0.13: logic inverter, FAST to fb
@@ -57,6 +50,9 @@ xpx  x     x    kn  VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u
 xnx  x     nk   VSS VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * R3f gate g: fast rise, two-slope fall, hard off in HOLD
+* When FAST falls, the PMOS follower pulls g within about 50 ns to the knee
+* K, where the R3f switch starts to turn off. A small constant current then
+* glides g through subthreshold, so R3 rises without a step.
 * L 0.13: pull-up, FAST
 xgu1 gu    fb   VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * L 0.13: pull-up, not HOLD
@@ -95,20 +91,37 @@ xrsn5 sn4  sn5  VSS rhigh w=0.5u l=331.9u b=0
 xrsn6 sn5  sn6  VSS rhigh w=0.5u l=331.9u b=0
 xrsn7 sn6  sn7  VSS rhigh w=0.5u l=331.9u b=0
 xrsn8 sn7  sne  VSS rhigh w=0.5u l=331.9u b=0
-* L 0.5: R3s switches, closed unless HOLD, low leakage
-xssp spe   hb   LPP VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xssn sne   hb   LPN VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* L 0.5: R3s outer switches, closed unless HOLD, low leakage
+xssp spe   hb   mp  VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xssn sne   hb   mn  VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* R3f, 78.7 kohm rhigh plus switch per side
-xrfp VOP   fpe  VSS rhigh w=0.5u l=24.2u b=0
-xrfn VON   fne  VSS rhigh w=0.5u l=24.2u b=0
-* L 0.13: R3f switches, gliding gate
-xsfp fpe   g    LPP VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsfn fne   g    LPN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* R3f, 76.5 kohm rhigh plus two switches per side
+xrfp VOP   fpe  VSS rhigh w=0.5u l=23.53u b=0
+xrfn VON   fne  VSS rhigh w=0.5u l=23.53u b=0
+* L 0.13: R3f outer switches, gliding gate
+xsfp fpe   g    mp  VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsfn fne   g    mn  VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* C0, 20 pF differential, plates swapped
-xc0a LPP   LPN  cap_cmim w=81.6u l=81.6u
-xc0b LPN   LPP  cap_cmim w=81.6u l=81.6u
+* T-switch to C0
+* Both R3 paths meet at mp/mn, which a shunt ties to VCM in HOLD. The inner
+* switch then sees only the held node's distance from VCM, and whatever the
+* displaced outputs push through the open outer switches goes into VCM.
+* L 0.25, W 1: inner switch, closed unless HOLD, 2.1 kohm. Its gate-overlap
+* tunnelling is most of the hold leakage when fast and hot, so W stays small.
+* With L 0.13 the static decks lost their operating point at slow_cold.
+xsip mp    hb   LPP VSS sg13_lv_nmos w=1u l=0.25u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsin mn    hb   LPN VSS sg13_lv_nmos w=1u l=0.25u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* L 0.13: shunt to VCM in HOLD
+xshp mp    h    VCM VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xshn mn    h    VCM VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
+* C0, 20 pF differential, four 5 pF units within the cmim model's range
+* Each half is two units with its plates swapped against the other half.
+* Place them 2 x 2 as a1 b1 over b2 a2, so both halves share one centroid.
+xc0a1 LPP  LPN  cap_cmim w=57.68u l=57.68u
+xc0a2 LPP  LPN  cap_cmim w=57.68u l=57.68u
+xc0b1 LPN  LPP  cap_cmim w=57.68u l=57.68u
+xc0b2 LPN  LPP  cap_cmim w=57.68u l=57.68u
 
 * wire loads
 cw_fb  fb  VSS 1f
@@ -150,4 +163,6 @@ cw_spe spe VSS 1f
 cw_sne sne VSS 1f
 cw_fpe fpe VSS 1f
 cw_fne fne VSS 1f
+cw_mp  mp  VSS 1f
+cw_mn  mn  VSS 1f
 .ends pga_dcoc_filter

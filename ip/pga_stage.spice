@@ -13,7 +13,7 @@ xladder VDD VSS INP INN OUTP OUTN VGP VGN
 xopamp  VDD VSS VGP VGN OUTP OUTN VCM IB_OA pga_opamp
 
 * offset loop: output low-pass, then current back into the virtual grounds
-xfilter VDD VSS OUTP OUTN LPP LPN FAST HOLD pga_dcoc_filter
+xfilter VDD VSS OUTP OUTN LPP LPN VCM FAST HOLD pga_dcoc_filter
 xgm     VDD VSS LPP LPN VGP VGN IB_GM VCM pga_gm gm={gm}
 
 * routing between the blocks
