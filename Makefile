@@ -9,7 +9,8 @@ BUILD   := build
 TIES    := $(BUILD)/ties/code0.spice $(BUILD)/ties/code24.spice \
            $(BUILD)/ties/proof_code18.spice $(BUILD)/ties/proof_code7.spice
 
-.PHONY: all rtl logic-check test typical signoff signoff-opamp signoff-pga ci gmid clean
+.PHONY: all rtl logic-check test typical signoff signoff-opamp signoff-pga ci gmid clean layout layout-png \
+        crossings testmode-mismatch
 
 all: rtl
 
@@ -33,28 +34,72 @@ logic-check:
 	iverilog -g2012 -o /dev/null rtl/dc_seq.sv
 	yosys -q -p "read_slang rtl/dc_seq.sv; synth -top dc_seq"
 
+# drawn op-amp and its picture
+layout:
+	$(PYTHON) layout/pga_opamp.py --out $(BUILD)/gds/pga_opamp.gds
+
+layout-png: layout
+	$(PYTHON) layout/layout_png.py $(BUILD)/gds/pga_opamp.gds pga_opamp doc/pga_opamp_layout.png
+
 # measurement code
 test:
 	$(PYTHON) -m pytest -q tests
 
 # whole IP at typical, logic acting
-typical: rtl
+typical: rtl layout
 	$(SIGNOFF) sim signoff/driftcancel.toml function --corner tt
 
 # sign-off of both configurations
-signoff-opamp:
+signoff-opamp: layout
 	$(SIGNOFF) run signoff/pga_opamp.toml
 
-signoff-pga: rtl
+signoff-pga: rtl layout
 	$(SIGNOFF) run signoff/driftcancel.toml
 
 signoff: signoff-opamp signoff-pga
 
-ci: rtl test
+ci: rtl layout test
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 	time $(SIGNOFF) run signoff/pga_opamp.toml
 	time $(SIGNOFF) run signoff/driftcancel.toml
+
+# records outside CI: corner crossings and the test-mode mismatch run
+RECORDS        := $(BUILD)/records
+CROSS_BENCHES  := opamp_ol opamp_loop ladder_blk filter_blk gm_blk bias_blk \
+                  ac dcoc stability startup settle hd3 latch
+CROSS_CORNERS  := slow_cold,fast_hot_low,slow_hot_low,ss_bcs_cold,ff_wcs_hot
+SKEW_BENCHES   := opamp_loop bias_blk latch stability startup
+SKEW_CORNERS   := sf,fs
+MISMATCH_CORNERS := tt,slow_cold
+
+# a run's exit status and output are kept, so a miss is recorded, not lost
+define record_run
+mkdir -p $(RECORDS)
+$(SIGNOFF) sim records/crossings.toml $(2) --out $(RECORDS)/$(1) > $(RECORDS)/$(1).log 2>&1; \
+echo $$? > $(RECORDS)/$(1).status; cat $(RECORDS)/$(1).log
+endef
+
+run_arg = $(RECORDS)/$(1):$$(cat $(RECORDS)/$(1).status):$(RECORDS)/$(1).log
+
+crossings: rtl layout
+	$(call record_run,crossings,$(CROSS_BENCHES) --corner $(CROSS_CORNERS))
+	$(call record_run,skewed,$(SKEW_BENCHES) --corner $(SKEW_CORNERS))
+	$(PYTHON) tools/record_doc.py --config records/crossings.toml --title "Corner crossings" \
+	    --command "make crossings" --out doc/crossings.md \
+	    --intro "Each block's shortest bench and the whole-PGA benches that a block miss would move, at the crossings of process, supply, temperature and passives that the specification's ranges allow, and at the skewed sf and fs corners for the common-mode loops and start-up." \
+	    $(call run_arg,crossings) $(call run_arg,skewed)
+	@test "$$(cat $(RECORDS)/crossings.status)$$(cat $(RECORDS)/skewed.status)" = 00 \
+	    || { echo "crossings: rows missed, see doc/crossings.md"; exit 1; }
+
+testmode-mismatch: rtl layout
+	$(call record_run,testmode_mismatch,testmode --corner $(MISMATCH_CORNERS) --samples 10)
+	$(PYTHON) tools/record_doc.py --config records/crossings.toml --title "Test-mode mismatch run" \
+	    --command "make testmode-mismatch" --out doc/testmode_mismatch.md \
+	    --intro "The testmode bench over 10 fixed-seed mismatch samples at tt and slow_cold: settle at code 24, freeze, walk the codes down with two DC levels each, and compare each code's DC gain with its 1 MHz gain." \
+	    $(call run_arg,testmode_mismatch)
+	@test "$$(cat $(RECORDS)/testmode_mismatch.status)" = 0 \
+	    || { echo "testmode-mismatch: rows missed, see doc/testmode_mismatch.md"; exit 1; }
 
 # sizing tables, outside CI
 gmid:
