@@ -81,8 +81,9 @@ let taps1 = (v(SEL1_0) gt vhalf) + (v(SEL1_1) gt vhalf) + (v(SEL1_2) gt vhalf) +
 let taps2 = (v(SEL2_0) gt vhalf) + (v(SEL2_1) gt vhalf) + (v(SEL2_2) gt vhalf) + (v(SEL2_3) gt vhalf) + (v(SEL2_4) gt vhalf) + (v(SEL2_5) gt vhalf) + (v(SEL2_6) gt vhalf) + (v(SEL2_7) gt vhalf) + (v(SEL2_8) gt vhalf) + (v(SEL2_9) gt vhalf) + (v(SEL2_10) gt vhalf) + (v(SEL2_11) gt vhalf) + (v(SEL2_12) gt vhalf)
 let vin_pins_mv = (v(INP) - v(INN)) * 1000
 let vos_out_mv = abs(v(OUTP) - v(OUTN)) * 1000
+let vcm_err_mv = abs((v(OUTP) + v(OUTN)) / 2 - v(VCM)) * 1000
 let vout_cm_v = (v(OUTP) + v(OUTN)) / 2
-print vin_pins_mv vos_out_mv vout_cm_v taps1 taps2
+print vin_pins_mv vos_out_mv vcm_err_mv vout_cm_v taps1 taps2
 if (taps1 ne 1) or (taps2 ne 1) or (vin_pins_mv lt 10)
   echo "ERROR: taps or input level wrong"
   quit 1

@@ -10,7 +10,7 @@
 * the fixed sinks (below the top load current) let the first-stage outputs
 * rise and the output stage pulls both outputs down: no all-high latch.
 * All currents from the IB diode (10 uA in): tail 150 uA, cascode branches
-* 2 x 40 uA, CMFB 40 uA, bias 20 uA, output stages 2 x 600 uA.
+* 2 x 40 uA, CMFB 120 uA, bias 20 uA, output stages 2 x 600 uA.
 
 .subckt pga_opamp VDD VSS INP INN OUTP OUTN VCM IB
 
@@ -41,9 +41,9 @@ xmp1n fn INN ts ts sg13_lv_pmos w=64u l=0.18u ng=8 as=21.76p ad=21.76p ps=128.68
 * gm/ID 13, L 0.5: fixed sink 20 uA, below the top load current
 xmnsp fp vbn VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmnsn fn vbn VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* gm/ID 13, L 0.26: controlled sink 90 uA, short L for a high mirror pole
-xmncp fp vcmc VSS VSS sg13_lv_nmos w=16.25u l=0.26u ng=5 as=5.525p ad=5.525p ps=33.18u pd=33.18u
-xmncn fn vcmc VSS VSS sg13_lv_nmos w=16.25u l=0.26u ng=5 as=5.525p ad=5.525p ps=33.18u pd=33.18u
+* gm/ID 13, L 0.5: controlled sink 90 uA, area for the mirror ratio
+xmncp fp vcmc VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmncn fn vcmc VSS VSS sg13_lv_nmos w=20u l=0.5u ng=5 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 * gm/ID 16, L 0.75: NMOS cascodes, output resistance
 xmnkp xp vbnc fp VSS sg13_lv_nmos w=24u l=0.75u ng=2 as=8.16p ad=8.16p ps=48.68u pd=48.68u
 xmnkn xn vbnc fn VSS sg13_lv_nmos w=24u l=0.75u ng=2 as=8.16p ad=8.16p ps=48.68u pd=48.68u
@@ -80,18 +80,23 @@ xrsn OUTN sns VSS rppd w=1u l=155.4u b=0
 * cmim sense bypass
 xcsp OUTP sns cap_cmim w=8u l=8u
 xcsn OUTN sns cap_cmim w=8u l=8u
-* gm/ID 10, L 0.5: CMFB split tails 2 x 20 uA
-xmpcta ctsa IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmpctb ctsb IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* rppd 15k: CMFB degeneration, no DC drop at balance
-xrcd ctsa ctsb VSS rppd w=1u l=58.1u b=0
-* gm/ID 16, L 0.26: CMFB pair, sense side to the sink mirror
-xmpcs vcmc sns ctsa ctsa sg13_lv_pmos w=16u l=0.26u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xmpcr vcr VCM ctsb ctsb sg13_lv_pmos w=16u l=0.26u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-* gm/ID 13, L 0.26: sink mirror input, 1:5
-xmncd vcd vcmc VSS VSS sg13_lv_nmos w=3.33u l=0.26u ng=1 as=1.1322p ad=1.1322p ps=7.34u pd=7.34u
+* A mismatch of the sink mirror is a current error at the folding nodes,
+* and it moves the output CM by that error over the pair's transconductance.
+* The pair is therefore wide and nearly undegenerated, and the mirror input
+* runs 60 uA in L 0.5 fingers.
+* gm/ID 10, L 0.5: CMFB split tails 2 x 60 uA
+xmpcta ctsa IB VDD VDD sg13_lv_pmos w=24u l=0.5u ng=3 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xmpctb ctsb IB VDD VDD sg13_lv_pmos w=24u l=0.5u ng=3 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+* rppd 330 ohm ties the split tails. One merged tail lost the DC solution
+* of the held all-high start at slow_cold.
+xrcd ctsa ctsb VSS rppd w=1u l=1u b=0
+* gm/ID 20, L 0.26: CMFB pair, sense side to the sink mirror
+xmpcs vcmc sns ctsa ctsa sg13_lv_pmos w=96u l=0.26u ng=12 as=32.64p ad=32.64p ps=192.68u pd=192.68u
+xmpcr vcr VCM ctsb ctsb sg13_lv_pmos w=96u l=0.26u ng=12 as=32.64p ad=32.64p ps=192.68u pd=192.68u
+* gm/ID 13, L 0.5: sink mirror input, 3 fingers to 5, trimmed finger width
+xmncd vcd vcmc VSS VSS sg13_lv_nmos w=12.24u l=0.5u ng=3 as=4.1616p ad=4.1616p ps=25.16u pd=25.16u
 * gm/ID 16, L 0.75: cascode of the mirror input, drain voltage as the sinks
-xmnkr vcmc vbnc vcd VSS sg13_lv_nmos w=12u l=0.75u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-* gm/ID 13, L 0.26: dummy diode, equal drain voltage on the reference side
-xmncr vcr vcr VSS VSS sg13_lv_nmos w=3.33u l=0.26u ng=1 as=1.1322p ad=1.1322p ps=7.34u pd=7.34u
+xmnkr vcmc vbnc vcd VSS sg13_lv_nmos w=36u l=0.75u ng=3 as=12.24p ad=12.24p ps=72.68u pd=72.68u
+* gm/ID 13, L 0.5: dummy diode, equal drain voltage on the reference side
+xmncr vcr vcr VSS VSS sg13_lv_nmos w=12.24u l=0.5u ng=3 as=4.1616p ad=4.1616p ps=25.16u pd=25.16u
 .ends pga_opamp
