@@ -66,7 +66,7 @@ ci: rtl layout test
 
 # records outside CI: corner crossings and the test-mode mismatch run
 RECORDS        := $(BUILD)/records
-CROSS_BENCHES  := opamp_ol opamp_loop ladder_blk filter_blk gm_blk bias_blk \
+CROSS_BENCHES  := opamp_ol opamp_loop ladder_blk filter_blk gm_blk bias_blk hold_stage \
                   ac dcoc stability startup settle hd3 latch
 CROSS_CORNERS  := slow_cold,fast_hot_low,slow_hot_low,ss_bcs_cold,ff_wcs_hot
 SKEW_BENCHES   := opamp_loop bias_blk latch stability startup
@@ -87,7 +87,7 @@ crossings: rtl layout
 	$(call record_run,skewed,$(SKEW_BENCHES) --corner $(SKEW_CORNERS))
 	$(PYTHON) tools/record_doc.py --config records/crossings.toml --title "Corner crossings" \
 	    --command "make crossings" --out doc/crossings.md \
-	    --intro "Each block's shortest bench and the whole-PGA benches that a block miss would move, at the crossings of process, supply, temperature and passives that the specification's ranges allow, and at the skewed sf and fs corners for the common-mode loops and start-up." \
+	    --intro "The op-amp is its extracted layout in every run. Each block's shortest bench and the whole-PGA benches that a block miss would move, at the crossings of process, supply, temperature and passives that the specification's ranges allow, and at the skewed sf and fs corners for the common-mode loops and start-up." \
 	    $(call run_arg,crossings) $(call run_arg,skewed)
 	@test "$$(cat $(RECORDS)/crossings.status)$$(cat $(RECORDS)/skewed.status)" = 00 \
 	    || { echo "crossings: rows missed, see doc/crossings.md"; exit 1; }

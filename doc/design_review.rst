@@ -7,7 +7,8 @@ Design review
 
 Before design work began, concrete cases were worked through the plan by hand and with
 small numeric models. A second reading of the plan against the
-specification added two cases (R2-1, R2-2). Each finding below gives the failing case,
+specification added two cases (R2-1, R2-2), and a reading of the first cut's simulation
+records added four more (R3-1 to R3-4). Each finding below gives the failing case,
 its severity, the fix carried into the design, and the test or run that now covers it.
 "Not yet" names the part that is still to be built; such items are also in
 ``signoff/pending``.
@@ -80,7 +81,8 @@ The table lists every finding.
        uncancelled; about a fifth of parts clip.
      - moderate
      - The tester freezes at code 24 and walks the codes down.
-     - ``testmode`` bench. The mismatch run of the testmode bench outside CI: not yet.
+     - ``testmode`` bench; ``make testmode-mismatch`` runs it over 10 fixed-seed samples at
+       tt and slow_cold, recorded in ``doc/testmode_mismatch.md``.
    * - DR9
      - Leaving test mode started no fast window; stage 2 stayed saturated for 150 to
        230 us.
@@ -98,7 +100,8 @@ The table lists every finding.
        48 degrees of margin.
      - moderate
      - Cf of 0.1 pF inside the op-amp cell.
-     - ``opamp_loop`` (``opamp_pm``); ``stability`` at codes 0, 12 and 24
+     - ``opamp_loop`` (``opamp_pm``, on the extracted op-amp in
+       ``signoff/pga_opamp.toml``); ``stability`` at codes 0, 12 and 24
        (``pm_differential``, ``pm_differential_typ``).
    * - DR12
      - Synthesised logic as transistors in every static bench breaks the CPU budget.
@@ -128,5 +131,40 @@ The table lists every finding.
      - moderate
      - C0 leakage measured at fast_hot with the outputs displaced both ways; the datasheet
        states the longest hold time from it.
-     - Row ``test_mode_hold`` (``filter_blk.hold_ms``, at least 1 ms at every corner).
-       Unmet at fast_hot (0.40 ms, 5 pA); listed in ``signoff/pending``.
+     - Row ``test_mode_hold`` (``filter_blk.hold_ms``, at least 1 ms at every corner),
+       and row ``test_mode_hold_stage`` for the whole stage (R3-2, R3-4).
+   * - R3-1
+     - In the 30-sample offset run the output common mode read 0.280 V at slow_cold
+       (VCM 0.36 V) and 0.497 V at fast_hot (VCM 0.44 V). At 0.28 V with 0.15 V peak per
+       side the output NMOS leaves saturation.
+     - serious
+     - The CMFB pair is undegenerated and wide, on split tails tied by 330 Ohm, and the
+       sink mirror uses L 0.5 fingers, so a mirror mismatch moves the output common mode
+       by millivolts.
+     - Row ``output_cm_mismatch`` (``offset.vcm_err_mv``, at most 30 mV in every one of 30
+       samples at tt, slow_cold and fast_hot); the hd3 bench once on the worst sample
+       (-70.5 dBc at slow_cold, schematic); rows
+       ``latch_high_start`` and ``pm_common_mode``.
+   * - R3-2
+     - Test mode with the outputs displaced 0.15 V: the off R3 switches at C0 leaked 5 pA
+       at fast_hot (0.40 ms for 2 fC) and 44 pA at ff, 1.08 V, 85 C (0.046 ms).
+     - moderate
+     - T-switches in both R3 paths, their middle node tied to VCM in HOLD, and one narrow
+       inner switch at C0.
+     - Row ``test_mode_hold`` at every corner; ``make crossings`` at the crossing corners
+       (``doc/crossings.md``).
+   * - R3-3
+     - Each 10 pF half of C0 was one 81.6 um cmim, beyond the model's 75 um.
+     - minor
+     - Four 5 pF units of 57.68 um, placed 2 x 2 on a common centroid.
+     - ``filter_blk`` (``c0_pf``); rows ``test_mode_gain`` and ``pm_dcoc``.
+   * - R3-4
+     - The filter-only hold row missed the transconductor's gate tunnelling current on the
+       floating C0 (50 to 290 pA): C0 moved 2 fC in 0.18 to 0.36 ms, and its common mode
+       ran away at up to 500 mV/ms.
+     - serious
+     - Constant-current PMOS followers at the transconductor's inputs, so both gates see
+       one Vsg, and 1 pF cmim from each input to VSS for the common mode. The followers
+       raise the input noise of the stretch row.
+     - Row ``test_mode_hold_stage`` (``hold_stage.hold_ms``, at least 1 ms at every
+       corner); row ``test_mode_gain``.

@@ -9,7 +9,7 @@
 * outputs high the sense side turns off, the controlled sinks drop to zero,
 * the fixed sinks (below the top load current) let the first-stage outputs
 * rise and the output stage pulls both outputs down: no all-high latch.
-* All currents from the IB diode (10 uA in): tail 150 uA, cascode branches
+* All currents from the IB diode (10 uA in): tail 160 uA, cascode branches
 * 2 x 40 uA, CMFB 120 uA, bias 20 uA, output stages 2 x 600 uA.
 
 .subckt pga_opamp VDD VSS INP INN OUTP OUTN VCM IB

@@ -148,8 +148,10 @@ def build(args):
     lines += corner_table(config, used)
     lines += ["", "## 2. Figures", "",
               "Each row's figure at each corner (or mismatch sample), as signoff sim printed it. "
-              "The netlist column says whether the figure comes from schematics or an "
-              "extracted layout.", ""]
+              "The netlist column is signoff's own: \"configured\" where every block of the "
+              "bench is simulated as the configuration gives it (a drawn block from its "
+              "extracted layout), \"schematic\" where the bench also holds blocks that "
+              "have only a schematic.", ""]
     lines += figure_table(config, values)
     lines += ["", "## 3. Verdicts", "",
               "The verdict of signoff sim on each row, worst over the run's corners."]
