@@ -104,6 +104,12 @@ simulations with the kit's models.
   NMOS, whose drains sat at 0.82 V against 0.4 V for the copies, lowered Gm and left 8 uA of
   output common-mode current. The shunts are cascoded from a PMOS follower of VCM, and the
   output PMOS sources use 17 fingers against the feeds' 20.
+- **Slower return from the held all-high start at slow_cold.** With 1 pF on each
+  transconductor input, the offset-loop nodes that the start pulls high discharge through
+  R3s (about 12 MOhm at slow_cold), so the latch bench reads 40.6 mV of output common-mode
+  error at its 11 to 12 us window against 9.5 mV before (row at most 50 mV). A 40 us run of
+  the same deck at slow_cold, outside CI, read 14 mV at 12 us and 0.6 mV at 40 us: the
+  state does not hold, it only decays more slowly. Not changed.
 - **Input noise of the stretch row from 16.4 to 36 nV/rtHz at tt.** The followers' white
   noise at 5 uA enters the loop where the old pair's did. Doubling their current reached
   only 28 nV/rtHz. The stretch row stays unmet and listed.
