@@ -105,7 +105,8 @@ def main():
             gain_ac[code], gain_src[code] = wave["gain"][0], wave["gsrc"][0]
         text, starts, codes = tran_deck(gain_src)
         run_dir = os.path.join(folder, "tran")
-        run(run_dir, "tran", text)
+        # the extracted op-amps double the transient, about 13 minutes at tt
+        run(run_dir, "tran", text, timeout=4800)
         t, wave = read_wrdata(os.path.join(run_dir, "tran.wrdata"), ["out", "pins"])
         errors = []
         for start, code in zip(starts, codes):

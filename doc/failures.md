@@ -116,6 +116,12 @@ simulations with the kit's models.
 
 ## Benches and co-simulation
 
+- **testmode bench timed out in a whole run.** With the extracted op-amp in both stages
+  the test-mode transient takes 16.5 minutes at tt on an idle core, against 8 minutes with
+  the schematic op-amp (467 extracted capacitors per op-amp). A run that shared the cores
+  with two others passed its 40-minute limit at every corner. The bench's limit is now 90
+  minutes, and the long records are not run beside CI.
+
 - **Operating points with the co-simulated logic.** d_cosim sets no output at time 0, and a
   second analysis in the same ngspice run finds no Icarus ports ("mismatched input counts
   16/0", every output at 0 V). Static benches therefore hold the control nets with kit tie
