@@ -43,22 +43,22 @@ Configuration `signoff/driftcancel.toml`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| largest \|G(k+1) - G(k) - 2 dB\| over the 24 steps, at 1 MHz, slow mode, at the input pins | at most 0.3 | 0.044055 | dB | fast_hot | 0.030509 | 0.044055 | met on the schematic |
-| -3 dB bandwidth at the 48 dB code, with the extracted op-amp once it is drawn | at least 5 | 9.5139 | MHz | slow_cold | 9.5139 | 10.949 | met on the schematic |
-| HD3 at the 48 dB code, 1 MHz, 0.6 Vppd differential output, from a transient | at most -46 | -69.159 | dBc | slow_cold | -76.554 | -69.159 | met on the schematic |
-| stretch: HD3 at the 48 dB code, 1 MHz, 0.6 Vppd | at most -55 | -69.159 | dBc | slow_cold | -76.554 | -69.159 | met on the schematic (stretch) |
-| \|output DC offset\| at the 48 dB code, untrimmed, 10 mV differential DC at the input pins, slow mode, every mismatch sample | at most 50 | 23.686 | mV | fast_hot sample 28 | 0.46009 | 23.686 | met on the schematic |
-| mean VDD current over the last microsecond of a transient, clock running | at most 5 | 3.4596 | mA | tt | 3.4596 | 3.4596 | met on the schematic |
-| gain step 0 to 48 dB in fast mode, 10 mV differential DC at the input: time after the code change until the output stays within 20 mV of its final DC | at most 3 | 1.7874 | us | slow_cold | 0.97195 | 1.7874 | met on the schematic |
-| test mode (R3 open, C0 holding): worst \|DC gain from two input levels - 1 MHz AC gain\| over the 25 codes | at most 0.3 | 0.10494 | dB | fast_hot | 0.013434 | 0.10494 | met on the schematic |
-| stretch: input-referred noise at 1 MHz, 48 dB, slow mode, source resistors noiseless, from .noise | at most 15 | 17.63 | nV/rtHz | slow_cold | 15.996 | 17.63 | missed on the schematic (stretch) |
-| DC loop gain Gm*R2 of the DC-offset loop at the stage's highest gain, the smaller of the two stages | at least 10 | 13.502 |  | fast_hot | 13.502 | 17.715 | met on the schematic |
-| differential loop phase margin of each stage's op-amp, worst over both stages at codes 0, 12 and 24 | at least 50 | 67.343 | deg | fast_hot | 67.343 | 74.856 | met on the schematic |
-| common-mode feedback loop phase margin, worst over both op-amps | at least 50 | 69.101 | deg | fast_hot | 69.101 | 92.508 | met on the schematic |
-| DC-offset loop phase margin in fast mode at the 48 dB code, worst over both stages | at least 60 | 89.613 | deg | fast_hot | 89.613 | 90.595 | met on the schematic |
-| time from VDD reaching 90% until both outputs are within 20 mV of their final DC and common mode | at most 10 | 1.3667 | us | slow_cold | 0 | 1.3667 | met on the schematic |
-| whole IP with its logic acting: codes stepped through the GAIN pins, worst \|gain at 1 MHz - 2*code dB\| from the transient | at most 0.5 | 0.19469 | dB | tt | 0.19469 | 0.19469 | met on the schematic |
-| whole IP with its logic acting, at every corner | at most 1 | 0.22187 | dB | fast_hot | 0.14358 | 0.22187 | met on the schematic |
+| largest \|G(k+1) - G(k) - 2 dB\| over the 24 steps, at 1 MHz, slow mode, at the input pins | at most 0.3 | 0.035551 | dB | fast_hot | 0.028425 | 0.035551 | met on the schematic |
+| -3 dB bandwidth at the 48 dB code, with the extracted op-amp once it is drawn | at least 5 | 9.344 | MHz | slow_cold | 9.344 | 10.834 | met on the schematic |
+| HD3 at the 48 dB code, 1 MHz, 0.6 Vppd differential output, from a transient | at most -46 | -70.827 | dBc | slow_cold | -76.69 | -70.827 | met on the schematic |
+| stretch: HD3 at the 48 dB code, 1 MHz, 0.6 Vppd | at most -55 | -70.827 | dBc | slow_cold | -76.69 | -70.827 | met on the schematic (stretch) |
+| \|output DC offset\| at the 48 dB code, untrimmed, 10 mV differential DC at the input pins, slow mode, every mismatch sample | at most 50 | 20.494 | mV | fast_hot sample 6 | 0.53319 | 20.494 | met on the schematic |
+| mean VDD current over the last microsecond of a transient, clock running | at most 5 | 3.6795 | mA | tt | 3.6795 | 3.6795 | met on the schematic |
+| gain step 0 to 48 dB in fast mode, 10 mV differential DC at the input: time after the code change until the output stays within 20 mV of its final DC | at most 3 | 1.8483 | us | slow_cold | 0.89578 | 1.8483 | met on the schematic |
+| test mode (R3 open, C0 holding): worst \|DC gain from two input levels - 1 MHz AC gain\| over the 25 codes | at most 0.3 | 0.11156 | dB | fast_hot | 0.019817 | 0.11156 | met on the schematic |
+| stretch: input-referred noise at 1 MHz, 48 dB, slow mode, source resistors noiseless, from .noise | at most 15 | 37.926 | nV/rtHz | slow_cold | 36.244 | 37.926 | missed on the schematic (stretch) |
+| DC loop gain Gm*R2 of the DC-offset loop at the stage's highest gain, the smaller of the two stages | at least 10 | 14.023 |  | fast_hot | 14.023 | 17.509 | met on the schematic |
+| differential loop phase margin of each stage's op-amp, worst over both stages at codes 0, 12 and 24 | at least 50 | 68.601 | deg | fast_hot | 68.601 | 76.106 | met on the schematic |
+| common-mode feedback loop phase margin, worst over both op-amps | at least 50 | 65.512 | deg | fast_hot | 65.512 | 87.219 | met on the schematic |
+| DC-offset loop phase margin in fast mode at the 48 dB code, worst over both stages | at least 60 | 83.461 | deg | fast_hot | 83.461 | 89.389 | met on the schematic |
+| time from VDD reaching 90% until both outputs are within 20 mV of their final DC and common mode | at most 10 | 0 | us | tt | 0 | 0 | met on the schematic |
+| whole IP with its logic acting: codes stepped through the GAIN pins, worst \|gain at 1 MHz - 2*code dB\| from the transient | at most 0.5 | 0.15424 | dB | tt | 0.15424 | 0.15424 | met on the schematic |
+| whole IP with its logic acting, at every corner | at most 1 | 0.15424 | dB | tt | 0.13497 | 0.15424 | met on the schematic |
 | \|model gain - transistor gain\| at 1 MHz and the 48 dB code; model parameters from block simulations at the same corner | at most 0.5 |  | dB |  |  |  | not measured |
 | failed checks of the sequencer's self-checking bench | at most 0 |  |  |  |  |  | not measured |
 | outputs unknown after reset in the Icarus reset test | at most 0 |  |  |  |  |  | not measured |
@@ -67,22 +67,24 @@ Configuration `signoff/driftcancel.toml`:
 | flow_hold_slow | at least 0 |  | ns |  |  |  | not measured |
 | flow_setup_fast | at least 0 |  | ns |  |  |  | not measured |
 | flow_hold_fast | at least 0 |  | ns |  |  |  | not measured |
-| differential loop phase margin at typical, worst over both stages at codes 0, 12 and 24 | at least 60 | 71.49 | deg | tt | 71.49 | 71.49 | met on the schematic |
-| operating point started with every output at 1.1 V: output common mode from VCM, code 0 | at most 50 | 9.4901 | mV | slow_cold | 2.8917 | 9.4901 | met on the schematic |
-| op-amp open-loop HD3 at 0.3 Vpk differential, 1 MHz, into its stage-1 load | at most -40 | -48.573 | dBc | slow_cold | -51.197 | -48.573 | met on the schematic |
-| op-amp DC gain loaded by 1.05 kOhm per side | at least 52 | 56.531 | dB | fast_hot | 56.531 | 61.487 | met on the schematic |
-| op-amp DC gain loaded by 1.05 kOhm per side, typical | at least 58 | 59.125 | dB | tt | 59.125 | 59.125 | met on the schematic |
+| differential loop phase margin at typical, worst over both stages at codes 0, 12 and 24 | at least 60 | 72.739 | deg | tt | 72.739 | 72.739 | met on the schematic |
+| operating point started with every output at 1.1 V: output common mode from VCM, code 0 | at most 50 | 40.551 | mV | slow_cold | 0.18362 | 40.551 | met on the schematic |
+| op-amp open-loop HD3 at 0.3 Vpk differential, 1 MHz, into its stage-1 load | at most -40 | -50.331 | dBc | slow_cold | -51.991 | -50.331 | met |
+| op-amp DC gain loaded by 1.05 kOhm per side | at least 52 | 58.46 | dB | fast_hot | 58.46 | 62.598 | met |
+| op-amp DC gain loaded by 1.05 kOhm per side, typical | at least 58 | 60.781 | dB | tt | 60.781 | 60.781 | met |
 | ladder tap ratios: worst step error with an ideal amplifier, 20 k and 40 k strings | at most 0.1 | 0.0044823 | dB | fast_hot | 4.8144e-05 | 0.0044823 | met on the schematic |
 | d_cosim transient: reset decode, fast windows, make-before-break overlap and taps right | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| time for C0 leakage, outputs displaced 0.15 V both ways, to move stage 1's C0 by 2 fC (0.3 dB of test-mode gain at 48 dB) | at least 1 | 0.39766 | ms | fast_hot | 0.39766 | 239.3 | missed on the schematic |
+| \|output common mode - VCM\| at the 48 dB code in the offset bench, every mismatch sample | at most 30 | 8.3231 | mV | fast_hot sample 9 | 0.072068 | 8.3231 | met on the schematic |
+| time for C0 leakage, outputs displaced 0.15 V both ways, to move stage 1's C0 by 2 fC (0.3 dB of test-mode gain at 48 dB) | at least 1 | 4.8455 | ms | fast_hot | 4.8455 | 402.49 | met on the schematic |
+| stage-1 filter and transconductor in test mode, C0 holding 50 mV, outputs moved 0.15 V apart, together and apart in fast mode: time until the transconductor's differential output current has moved by what 2 fC on C0 would make; a case that never gets there counts the whole 5 ms transient | at least 1 | 2.3316 | ms | fast_hot | 2.3316 | 4.995 | met on the schematic |
 
 Configuration `signoff/pga_opamp.toml`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| differential phase margin of the op-amp alone in kit resistors equal to the 0 dB network (10 k and 10 k per side), loaded as stage 2 | at least 50 | 76.59 | deg | fast_hot | 76.59 | 82.135 | met on the schematic |
+| differential phase margin of the op-amp alone in kit resistors equal to the 0 dB network (10 k and 10 k per side), loaded as stage 2 | at least 50 | 74.334 | deg | fast_hot | 74.334 | 80.72 | met |
 
-Run: CI run of .ci/run on a clean clone of commit c3b384c with an empty HOME, 2026-12-23, schematic figures. CPU time of both `signoff run` commands: 103 CPU-minutes.
+Run: CI run of .ci/run on a clean clone of commit d55e5b6 with an empty HOME, 2026-12-23; the op-amp is its extracted layout in both stages, every other block a schematic. CPU time of both `signoff run` commands: 172 CPU-minutes.
 <!-- table end -->
 
 Figures not yet met, and parts not yet built, are listed in `signoff/pending`, which CI
@@ -105,7 +107,10 @@ machine, not in this repository. Its last line is the verdict, and only `SIGNOFF
 is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 The run whose table is shown took the CPU time stated under the table, measured as the
-user and system time of both `signoff run` commands.
+user and system time of both `signoff run` commands, and 27 minutes on 8 cores. The CPU
+time is over the design's budget of 150 CPU-minutes, because the extracted op-amps double
+the test-mode transient (about 13 minutes at each corner); it is listed in
+`signoff/pending`.
 
 ## 4. Repository
 
