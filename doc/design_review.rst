@@ -8,7 +8,8 @@ Design review
 Before design work began, concrete cases were worked through the plan by hand and with
 small numeric models. A second reading of the plan against the
 specification added two cases (R2-1, R2-2), and a reading of the first cut's simulation
-records added four more (R3-1 to R3-4). Each finding below gives the failing case,
+records added four more (R3-1 to R3-4), and the sequencer's self-checking bench two
+(R4-1, R4-2). Each finding below gives the failing case,
 its severity, the fix carried into the design, and the test or run that now covers it.
 "Not yet" names the part that is still to be built; such items are also in
 ``signoff/pending``.
@@ -33,7 +34,9 @@ The table lists every finding.
        one clock by a flag that reset clears.
      - Every static bench (ac, offset, noise, dcoc, hd3) prints the closed taps per stage
        and fails unless exactly one is closed; ``cosim_proof`` checks the overlap of one
-       clock in a transient. Logic bench: not yet (logic bench).
+       clock in a transient. Logic bench (row ``logic_bench``): cases ``reset_time0`` and
+       ``reset_codes`` (one-hot SEL per stage in reset with no clock, at time 0 and for all
+       32 codes) and ``make_before_break`` (two taps for exactly one clock).
    * - DR2
      - HD3 was budgeted with the loop gain at 1 MHz; the third harmonic sees the smaller
        loop gain at 3 MHz, so a -30 dBc output stage gives -44 to -41 dBc.
@@ -89,7 +92,7 @@ The table lists every finding.
      - moderate
      - The synchronised fall of TEST loads the fast-window counter.
      - In the RTL; ``cosim_proof`` shows a fast window after the fall of TEST (row
-       ``cosim_transient``). Logic bench case: not yet (logic bench).
+       ``cosim_transient``); logic bench case ``test_mode`` (row ``logic_bench``).
    * - DR10
      - Function bench slots of 4 us put fast mode inside the DFT window.
      - moderate
@@ -123,7 +126,8 @@ The table lists every finding.
        accepted when two successive samples agree, and SEL and the counter load follow
        the accepted code. The pins are decoded directly only in reset.
      - In the RTL; ``cosim_proof`` changes GAIN right at a CLK edge and sees the full
-       fast window (row ``cosim_transient``). Logic bench case: not yet (logic bench).
+       fast window (row ``cosim_transient``); logic bench cases ``edge_change`` and
+       ``double_change`` (row ``logic_bench``).
    * - R2-2
      - In test mode the outputs move about 0.15 V from C0, so the off switches no longer
        sit at Vds = 0. An error of 2 fC on stage 1's C0 already costs the 0.3 dB limit;
@@ -168,3 +172,18 @@ The table lists every finding.
        raise the input noise of the stretch row.
      - Row ``test_mode_hold_stage`` (``hold_stage.hold_ms``, at least 1 ms at every
        corner); row ``test_mode_gain``.
+   * - R4-1
+     - A GAIN change within the last three clocks before the synchronised reset release
+       moved SEL from the pins to the lagging accepted code and back: new tap, old tap,
+       both, new tap, the first step without overlap.
+     - moderate
+     - SEL takes the pins only until the first CLK edge after RSTN rises, and that edge
+       loads the accepted code from the same pins, so SEL does not move there. Changes
+       are accepted two clocks later, each with one clock of overlap.
+     - Logic bench case ``release_overlap`` and the random sequence (row ``logic_bench``).
+   * - R4-2
+     - The synchroniser compared raw samples, so pins moving 10, 25, 26 were accepted one
+       clock later than 10, 24, 24, although 25 to 31 act as 24.
+     - minor
+     - The synchroniser compares clamped samples.
+     - Logic bench case ``clamp`` and the random sequence (row ``logic_bench``).

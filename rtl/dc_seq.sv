@@ -4,10 +4,11 @@
 // Inputs GAIN, TEST and the release of RSTN have no timing to CLK: each is
 // synchronised by two flops. A gain code is accepted when two successive
 // synchronised samples agree; SEL and the fast-window load follow the
-// accepted code. With RSTN low (or before the synchronised release) SEL
-// decodes the GAIN pins directly, so it is one-hot with no clock at all.
+// accepted code. With RSTN low, and after its rise until the first CLK
+// edge, SEL decodes the GAIN pins directly, so it is one-hot with no clock
+// at all. That edge takes the code from the pins, so SEL does not move.
 //
-//   SEL       = dec(code) | (mbb_q ? dec(prev_q) : 0)     out of reset
+//   SEL       = dec(code) | (mbb_q ? dec(prev_q) : 0)     from that edge
 //   SEL       = dec(clamp(GAIN))                          in reset
 //   FAST      = (count != 0) & ~test_s & run
 //   HOLD      = TEST (pin, direct)
@@ -47,13 +48,16 @@ module dc_seq (
         dec2 = 13'd1 << t;
     endfunction
 
-    // reset release: two synchroniser flops, two more while the gain
-    // pipeline fills (so the accepted code is valid when run rises)
+    // reset release: rst_q[0] hands SEL to the clocked path, rst_q[2] arms
+    // code changes and rst_q[3] starts the fast window. rst_q[0] is not
+    // synchronised: on a late RSTN rise it selects between two equal codes.
     logic [3:0] rst_q;
     always_ff @(posedge clk or negedge rstn)
         if (!rstn) rst_q <= 4'b0000;
         else       rst_q <= {rst_q[2:0], 1'b1};
-    wire run     = rst_q[3];
+    wire clocked    = rst_q[0];
+    wire armed      = rst_q[2];
+    wire run        = rst_q[3];
     wire release_ev = rst_q[2] & ~rst_q[3];
 
     // gain: two synchroniser flops and one history flop
@@ -68,8 +72,9 @@ module dc_seq (
             g_s2 <= g_s1;
             g_s3 <= g_s2;
         end
-    wire        g_agree = (g_s2 == g_s3);
+    // compare clamped samples, so codes 25..31 agree with 24
     wire [4:0]  g_new   = clamp24(g_s2);
+    wire        g_agree = (g_new == clamp24(g_s3));
 
     // test: two synchroniser flops and one history flop
     logic t_s1, t_s2, t_s3;
@@ -86,28 +91,26 @@ module dc_seq (
     wire test_fall = t_s3 & ~t_s2;
 
     // accepted code, previous code, make-before-break flag
+    // Until the hand-over edge code_q loads the pins that SEL decodes, so
+    // SEL stays where it is at the hand-over. That load is an unsynchronised
+    // sample, and only a GAIN edge inside its aperture can glitch SEL.
+    // code_q has no reset, so it cannot lag rst_q[0] out of a late reset
+    // release. Changes are accepted from the release edge on, when both
+    // compared samples were taken at or after the hand-over.
     logic [4:0] code_q, prev_q;
     logic       mbb_q;
-    wire        change = run & g_agree & (g_new != code_q);
-    always_ff @(posedge clk or negedge rstn)
-        if (!rstn) begin
-            code_q <= 5'd0;
-            prev_q <= 5'd0;
-            mbb_q  <= 1'b0;
-        end else begin
-            if (!run) begin
-                // in reset: follow the agreed sample, no overlap
-                if (g_agree) code_q <= g_new;
-                prev_q <= g_new;
-                mbb_q  <= 1'b0;
-            end else if (change) begin
-                code_q <= g_new;
-                prev_q <= code_q;
-                mbb_q  <= 1'b1;
-            end else begin
-                mbb_q  <= 1'b0;
-            end
+    wire        change = armed & g_agree & (g_new != code_q);
+    always_ff @(posedge clk)
+        if (!clocked) begin
+            code_q <= clamp24(gain);
+            prev_q <= clamp24(gain);
+        end else if (change) begin
+            code_q <= g_new;
+            prev_q <= code_q;
         end
+    always_ff @(posedge clk or negedge rstn)
+        if (!rstn) mbb_q <= 1'b0;
+        else       mbb_q <= change;
 
     // fast-window counter
     logic [7:0] count;
@@ -118,7 +121,7 @@ module dc_seq (
         else if (count != 8'd0)  count <= count - 8'd1;
 
     // outputs
-    wire        in_reset = ~rstn | ~run;
+    wire        in_reset = ~rstn | ~clocked;
     wire [4:0]  pin_code = clamp24(gain);
     always_comb begin
         if (in_reset) begin

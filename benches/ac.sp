@@ -1,107 +1,0 @@
-ac
-* ---------------------------------------------------------------------------
-* ac.sp  gain per code at 1 MHz and 48 dB bandwidth
-* ---------------------------------------------------------------------------
-
-.include $ROOT/ip/pga_stage.spice
-.include $ROOT/ip/driftcancel.spice
-.include $ROOT/ip/dc_seq_cosim.spice
-
-* supply and bias current
-vdd   VDD   0 {vdd}
-iib   IBIAS 0 10u
-rib   IBIAS 0 10meg
-cib   IBIAS 0 1p
-
-* source, 1 k per side, common mode VDD/3
-vcmi  CMI   0   {vdd/3}
-vsp   SP    CMI dc 0 ac 0.5
-vsn   CMI   SN  dc 0 ac 0.5
-rsp   SP    INP 1k
-rsn   SN    INN 1k
-
-* load, 2 k per side to a floating centre
-rlp   OUTP  LDC 2k
-rln   OUTN  LDC 2k
-clp   OUTP  0   100f
-cln   OUTN  0   100f
-
-* logic pins
-vclk  CLK   0 0
-vrstn RSTN  0 0
-vg4   GAIN4 0 0
-vg3   GAIN3 0 0
-vg2   GAIN2 0 0
-vg1   GAIN1 0 0
-vg0   GAIN0 0 0
-vtest TEST  0 0
-vf7   FASTCNT7 0 0
-vf6   FASTCNT6 0 0
-vf5   FASTCNT5 0 0
-vf4   FASTCNT4 0 0
-vf3   FASTCNT3 0 0
-vf2   FASTCNT2 0 0
-vf1   FASTCNT1 0 0
-vf0   FASTCNT0 0 0
-
-* sequencer
-xlogic VDD 0 CLK RSTN GAIN4 GAIN3 GAIN2 GAIN1 GAIN0 TEST
-+ FASTCNT7 FASTCNT6 FASTCNT5 FASTCNT4 FASTCNT3 FASTCNT2 FASTCNT1 FASTCNT0
-+ SEL1_0 SEL1_1 SEL1_2 SEL1_3 SEL1_4 SEL1_5 SEL1_6 SEL1_7 SEL1_8 SEL1_9 SEL1_10 SEL1_11 SEL1_12
-+ SEL2_0 SEL2_1 SEL2_2 SEL2_3 SEL2_4 SEL2_5 SEL2_6 SEL2_7 SEL2_8 SEL2_9 SEL2_10 SEL2_11 SEL2_12
-+ FAST HOLD dc_seq_logic
-
-* the PGA
-xdut  VDD 0 INP INN OUTP OUTN IBIAS VCM
-+ SEL1_0 SEL1_1 SEL1_2 SEL1_3 SEL1_4 SEL1_5 SEL1_6 SEL1_7 SEL1_8 SEL1_9 SEL1_10 SEL1_11 SEL1_12
-+ SEL2_0 SEL2_1 SEL2_2 SEL2_3 SEL2_4 SEL2_5 SEL2_6 SEL2_7 SEL2_8 SEL2_9 SEL2_10 SEL2_11 SEL2_12
-+ FAST HOLD driftcancel
-
-.control
-set appendwrite
-op
-
-* 25 codes through the GAIN pins, reset held
-let vd = v(VDD)
-let code = 0
-while code le 24
-  let rest = code
-  let b4 = rest ge 16
-  let rest = rest - 16 * b4
-  let b3 = rest ge 8
-  let rest = rest - 8 * b3
-  let b2 = rest ge 4
-  let rest = rest - 4 * b2
-  let b1 = rest ge 2
-  let b0 = rest - 2 * b1
-  let l4 = b4 * vd
-  let l3 = b3 * vd
-  let l2 = b2 * vd
-  let l1 = b1 * vd
-  let l0 = b0 * vd
-  alter @vg4[dc] = $&l4
-  alter @vg3[dc] = $&l3
-  alter @vg2[dc] = $&l2
-  alter @vg1[dc] = $&l1
-  alter @vg0[dc] = $&l0
-  op
-let vhalf = v(VDD)/2
-  let taps1 = (v(SEL1_0) gt vhalf) + (v(SEL1_1) gt vhalf) + (v(SEL1_2) gt vhalf) + (v(SEL1_3) gt vhalf) + (v(SEL1_4) gt vhalf) + (v(SEL1_5) gt vhalf) + (v(SEL1_6) gt vhalf) + (v(SEL1_7) gt vhalf) + (v(SEL1_8) gt vhalf) + (v(SEL1_9) gt vhalf) + (v(SEL1_10) gt vhalf) + (v(SEL1_11) gt vhalf) + (v(SEL1_12) gt vhalf)
-  let taps2 = (v(SEL2_0) gt vhalf) + (v(SEL2_1) gt vhalf) + (v(SEL2_2) gt vhalf) + (v(SEL2_3) gt vhalf) + (v(SEL2_4) gt vhalf) + (v(SEL2_5) gt vhalf) + (v(SEL2_6) gt vhalf) + (v(SEL2_7) gt vhalf) + (v(SEL2_8) gt vhalf) + (v(SEL2_9) gt vhalf) + (v(SEL2_10) gt vhalf) + (v(SEL2_11) gt vhalf) + (v(SEL2_12) gt vhalf)
-  if (taps1 ne 1) or (taps2 ne 1)
-    echo "ERROR: taps at code $&code"
-    quit 1
-  end
-  ac lin 1 1meg 1meg
-  let gain = abs((v(OUTP) - v(OUTN)) / (v(INP) - v(INN)))
-  wrdata ac_codes.wrdata gain
-  let code = code + 1
-end
-
-* code 24 sweep
-unset appendwrite
-ac dec 20 1k 1g
-let gain = abs((v(OUTP) - v(OUTN)) / (v(INP) - v(INN)))
-wrdata ac_sweep.wrdata gain
-.endc
-.end

@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# logic.py  sequencer testbench and reset test in Icarus
+# ---------------------------------------------------------------------------
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+# top modules and sources, from the project root
+RTL   = "rtl/dc_seq.sv"
+BENCH = ("dc_seq_tb",       "benches/dc_seq_tb.sv")
+RESET = ("dc_seq_reset_tb", "benches/dc_seq_reset_tb.sv")
+
+CASE = re.compile(r"case (\w+) checks=(\d+) failed=(\d+)")
+
+
+class ResultError(Exception):
+    pass
+
+
+def read_log(path):
+    try:
+        return pathlib.Path(path).read_text()
+    except OSError as error:
+        raise ResultError(f"no result file {path}: {error.strerror}") from None
+
+
+def count(text, name):
+    """The value of the one line 'name = N' in a testbench log."""
+    lines = [line for line in text.splitlines() if re.match(rf"\s*{name}\s*=", line)]
+    if len(lines) != 1:
+        raise ResultError(f"{len(lines)} lines for {name}, want exactly one")
+    match = re.fullmatch(rf"\s*{name}\s*=\s*(\d+)\s*", lines[0])
+    if not match:
+        raise ResultError(f"garbled result line: {lines[0]!r}")
+    return int(match[1])
+
+
+def parse_bench(text):
+    """Failures and per-case lines of dc_seq_tb; the case counts must add up."""
+    failures = count(text, "failures")
+    cases = []
+    for line in text.splitlines():
+        if line.startswith("case "):
+            match = CASE.fullmatch(line.strip())
+            if not match:
+                raise ResultError(f"garbled case line: {line!r}")
+            cases.append((match[1], int(match[2]), int(match[3])))
+    if not cases:
+        raise ResultError("no case lines")
+    idle = [name for name, checks, _ in cases if checks == 0]
+    if idle:
+        raise ResultError(f"cases without a check: {', '.join(idle)}")
+    if sum(failed for _, _, failed in cases) != failures:
+        raise ResultError(f"case failures add up to {sum(c[2] for c in cases)}, not {failures}")
+    return failures, cases
+
+
+def parse_reset(text):
+    """Unknown output bits of dc_seq_reset_tb, after at least one sample."""
+    if count(text, "checked") == 0:
+        raise ResultError("reset test checked nothing")
+    return count(text, "x_outputs")
+
+
+def simulate(root, folder, top, source):
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    if not iverilog or not vvp:
+        raise ResultError("iverilog and vvp are needed on PATH")
+    for path in (root / source, root / RTL):
+        if not path.is_file():
+            raise ResultError(f"missing {path}")
+
+    image = folder / f"{top}.vvp"
+    build = subprocess.run([iverilog, "-g2012", "-s", top, "-o", str(image),
+                            str(root / source), str(root / RTL)],
+                           capture_output=True, text=True)
+    (folder / f"{top}.compile.log").write_text(build.stdout + build.stderr)
+    if build.returncode != 0:
+        raise ResultError(f"{top}: iverilog exit {build.returncode}\n{build.stderr}")
+
+    result = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True)
+    log = folder / f"{top}.log"
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ResultError(f"{top}: vvp exit {result.returncode}, see {log}")
+    return read_log(log)
+
+
+def main(argv):
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or (argv[1] if len(argv) > 1 else "."))
+    root = pathlib.Path.cwd()
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        failures, cases = parse_bench(simulate(root, folder, *BENCH))
+        x_outputs = parse_reset(simulate(root, folder, *RESET))
+    except (ResultError, OSError) as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
+
+    for name, checks, failed in cases:
+        print(f"case {name} checks={checks} failed={failed}")
+    print(f"failures = {failures}")
+    print(f"x_outputs = {x_outputs}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

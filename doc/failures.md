@@ -114,6 +114,17 @@ simulations with the kit's models.
   noise at 5 uA enters the loop where the old pair's did. Doubling their current reached
   only 28 nV/rtHz. The stretch row stays unmet and listed.
 
+## Sequencer (rtl/dc_seq.sv)
+
+- **Tap moved without overlap around the reset release.** The self-checking bench against
+  the earlier RTL counted 490 failed checks (release_overlap 62, clamp 7, random 421). SEL
+  decoded the raw pins until the synchronised release and then switched to the accepted
+  code, which lags the pins by up to three clocks, so a GAIN change in that window went
+  from the new tap to the old one without overlap. SEL now leaves the pins at the first
+  clock edge after RSTN rises, where the accepted code is loaded from the same pins.
+- **Codes above 24 accepted a clock late.** The synchroniser compared raw samples, so 25
+  followed by 26 did not agree although both act as 24. It now compares clamped samples.
+
 ## Benches and co-simulation
 
 - **testmode bench timed out in a whole run.** With the extracted op-amp in both stages
