@@ -9,7 +9,7 @@ BUILD   := build
 TIES    := $(BUILD)/ties/code0.spice $(BUILD)/ties/code24.spice \
            $(BUILD)/ties/proof_code18.spice $(BUILD)/ties/proof_code7.spice
 
-.PHONY: all rtl logic-check test typical signoff signoff-opamp signoff-pga ci gmid clean layout layout-png \
+.PHONY: all rtl logic logic-check flow test typical signoff signoff-opamp signoff-pga ci gmid clean layout layout-png \
         crossings testmode-mismatch
 
 all: rtl
@@ -33,6 +33,14 @@ $(BUILD)/ties/proof_code7.spice: tools/seq_ties.py rtl/dc_seq.sv
 logic-check:
 	iverilog -g2012 -o /dev/null rtl/dc_seq.sv
 	yosys -q -p "read_slang rtl/dc_seq.sv; synth -top dc_seq"
+
+# sequencer testbench and reset test
+logic:
+	$(PYTHON) benches/logic.py $(BUILD)/logic
+
+# sequencer through the stock OpenROAD flow
+flow:
+	$(PYTHON) benches/flow.py
 
 # drawn op-amp and its picture
 layout:
