@@ -9,7 +9,7 @@ BUILD   := build
 TIES    := $(BUILD)/ties/code0.spice $(BUILD)/ties/code24.spice \
            $(BUILD)/ties/proof_code18.spice $(BUILD)/ties/proof_code7.spice
 
-.PHONY: all rtl logic logic-check flow test typical signoff signoff-opamp signoff-pga ci gmid clean layout layout-png \
+.PHONY: all rtl model logic logic-check flow test typical signoff signoff-opamp signoff-pga ci gmid clean layout layout-png \
         crossings testmode-mismatch
 
 all: rtl
@@ -33,6 +33,13 @@ $(BUILD)/ties/proof_code7.spice: tools/seq_ties.py rtl/dc_seq.sv
 logic-check:
 	iverilog -g2012 -o /dev/null rtl/dc_seq.sv
 	yosys -q -p "read_slang rtl/dc_seq.sv; synth -top dc_seq"
+
+# behavioural model for the long spectra and settling runs
+model: $(BUILD)/model/driftcancel.osdi
+
+$(BUILD)/model/driftcancel.osdi: model/driftcancel.va
+	mkdir -p $(BUILD)/model
+	openvaf $< -o $@
 
 # sequencer testbench and reset test
 logic:
