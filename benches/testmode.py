@@ -73,6 +73,11 @@ rsn   SN    INN 1k
 
 {logic("dc_seq_logic", " vdd={vdd}")}
 {DUT}
+* A 1 TOhm shunt on every node. Without it two tt mismatch samples stopped at
+* 50 ps, where the logic's first outputs close the taps, on an inner node of
+* the R3s strings. It moves a held C0 by under 0.1 fC in a millisecond.
+.option rshunt=1e12
+
 .control
 save v(OUTP) v(OUTN) v(INP) v(INN)
 tran 5n {stop * 1e6:.3f}u
