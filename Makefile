@@ -10,7 +10,7 @@ TIES    := $(BUILD)/ties/code0.spice $(BUILD)/ties/code24.spice \
            $(BUILD)/ties/proof_code18.spice $(BUILD)/ties/proof_code7.spice
 
 .PHONY: all rtl model logic logic-check flow test typical signoff signoff-opamp signoff-pga ci gmid clean layout layout-png \
-        crossings testmode-mismatch
+        crossings testmode-mismatch model-records datasheet
 
 all: rtl
 
@@ -88,10 +88,11 @@ SKEW_BENCHES   := opamp_loop bias_blk latch stability startup
 SKEW_CORNERS   := sf,fs
 MISMATCH_CORNERS := tt,slow_cold
 
-# a run's exit status and output are kept, so a miss is recorded, not lost
+# a run's exit status and output are kept, so a miss is recorded, not lost;
+# the third argument names another configuration
 define record_run
 mkdir -p $(RECORDS)
-$(SIGNOFF) sim records/crossings.toml $(2) --out $(RECORDS)/$(1) > $(RECORDS)/$(1).log 2>&1; \
+$(SIGNOFF) sim $(or $(3),records/crossings.toml) $(2) --out $(RECORDS)/$(1) > $(RECORDS)/$(1).log 2>&1; \
 echo $$? > $(RECORDS)/$(1).status; cat $(RECORDS)/$(1).log
 endef
 
@@ -115,6 +116,27 @@ testmode-mismatch: rtl layout
 	    $(call run_arg,testmode_mismatch)
 	@test "$$(cat $(RECORDS)/testmode_mismatch.status)" = 0 \
 	    || { echo "testmode-mismatch: rows missed, see doc/testmode_mismatch.md"; exit 1; }
+
+# records on the model: parameters from the model bench at three corners
+MODEL_CORNERS := tt slow_cold fast_hot
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+model-records: rtl layout model
+	$(call record_run,model_params,model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)),signoff/driftcancel.toml)
+	@test "$$(cat $(RECORDS)/model_params.status)" = 0 || { echo "model bench failed"; exit 1; }
+	$(PYTHON) tools/model_records.py --osdi $(BUILD)/model/driftcancel.osdi \
+	    $(foreach c,$(MODEL_CORNERS),--params $(c)=$(RECORDS)/model_params/spec/model/$(c)/model_parameters.txt) \
+	    --out $(RECORDS)/model --doc doc/model_records.md --command "make model-records"
+
+# datasheet curves: gain and settling on transistors at tt, spectrum and high-pass on the model
+datasheet: model-records layout-png
+	$(call record_run,datasheet,curves settle --corner tt)
+	@test "$$(cat $(RECORDS)/datasheet.status)" = 0 || { echo "datasheet runs failed"; exit 1; }
+	$(PYTHON) tools/datasheet_plots.py --curves $(RECORDS)/datasheet/spec/curves/tt \
+	    --settle $(RECORDS)/datasheet/spec/settle/tt --model $(RECORDS)/model/tt \
+	    --command "make datasheet" --out doc
 
 # sizing tables, outside CI
 gmid:

@@ -44,6 +44,26 @@ def upper_3db(freq, mag_db, ref_freq):
     return float(10 ** lf)
 
 
+def lower_3db(freq, mag_db, ref_freq):
+    """Highest frequency below ref_freq where the gain is 3 dB under its value at ref_freq."""
+    freq, mag_db = np.asarray(freq, float), np.asarray(mag_db, float)
+    if freq.size < 2 or freq.size != mag_db.size or not np.all(np.isfinite(mag_db)):
+        raise MeasurementError("gains and frequencies do not pair up")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasurementError("frequencies must rise")
+    ref = float(np.interp(np.log10(ref_freq), np.log10(freq), mag_db))
+    below = freq <= ref_freq
+    f, m = freq[below][::-1], mag_db[below][::-1] - (ref - 3.0)
+    under = np.nonzero(m < 0)[0]
+    if under.size == 0:
+        raise MeasurementError("gain never falls 3 dB below the reference frequency")
+    k = under[0]
+    if k == 0:
+        return float(f[0])
+    lf = np.log10(f[k - 1]) + (0 - m[k - 1]) / (m[k] - m[k - 1]) * (np.log10(f[k]) - np.log10(f[k - 1]))
+    return float(10 ** lf)
+
+
 def phase_margin(freq, loop):
     """Phase margin in degrees of a complex loop gain T(f) of a negative-feedback loop (1 + T).
 

@@ -46,3 +46,34 @@ def hd3_dbc(t, y, freq, t0, t1):
     if amps[1] <= 0:
         raise MeasurementError("no fundamental")
     return 20 * np.log10(max(amps[3], 1e-30) / amps[1]), amps[1]
+
+
+def spectrum_dbc(t, y, freq, t0, t1, points=16384):
+    """Amplitude spectrum in dB relative to the tone at freq, over a whole number of periods.
+
+    Rectangular window: the tone and its harmonics fall on bins when the window holds a
+    whole number of periods. Returns (frequencies, dBc).
+    """
+    periods = (t1 - t0) * freq
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise MeasurementError(f"window of {periods:g} periods: use a whole number")
+    _, samples = resample(t, y, t0, t1, points)
+    amps = np.abs(np.fft.rfft(samples - np.mean(samples))) * 2 / points
+    bins = np.arange(amps.size) / (t1 - t0)
+    carrier = amps[int(round(periods))]
+    if carrier <= 0:
+        raise MeasurementError("no tone")
+    return bins, 20 * np.log10(np.maximum(amps, 1e-30) / carrier)
+
+
+def im3_dbc(t, y, f1, f2, t0, t1, points=16384):
+    """Worse third-order product (2 f1 - f2 or 2 f2 - f1) against the weaker tone, in dBc."""
+    if not 0 < f1 < f2:
+        raise MeasurementError("tones must satisfy 0 < f1 < f2")
+    amp = {f: abs(tone(t, y, f, t0, t1, detrend=False, points=points)[0])
+           for f in (f1, f2, 2 * f1 - f2, 2 * f2 - f1)}
+    carrier = min(amp[f1], amp[f2])
+    if carrier <= 0:
+        raise MeasurementError("no tone")
+    worst = max(amp[2 * f1 - f2], amp[2 * f2 - f1], 1e-30)
+    return float(20 * np.log10(worst / carrier))

@@ -94,8 +94,10 @@ prints.
 
 Two commands do all set-up on a fresh machine of this kind (IHP SG13G2 kit under
 `$PDK_ROOT`, ngspice 45 with XSPICE and the Icarus co-simulation interface, Icarus
-Verilog 13, yosys): they install what is missing, build the logic, the tie-cell
-stand-ins and the op-amp's layout, and run.
+Verilog 13, yosys, OpenVAF, OpenROAD with its flow scripts in `$FLOW_HOME`): they install
+what is missing, build the logic, the tie-cell stand-ins and the op-amp's layout, and run.
+`.ci/run` stops at once where a tool that no package provides (OpenROAD, OpenVAF,
+signoff, the flow scripts or the kit) is missing.
 
 | Command | What it does |
 |---|---|
@@ -119,12 +121,14 @@ the test-mode transient (about 13 minutes at each corner); it is listed in
 | `ip/` | one SPICE subcircuit per block: `pga_opamp`, `pga_ladder`, `pga_dcoc_filter`, `pga_gm`, `pga_bias`; the levels `pga_stage` and `driftcancel`; `dc_seq_cosim` (the logic through d_cosim) |
 | `layout/` | `pga_opamp.py`, the op-amp's layout from the kit's PCells (`make layout`, GDS in `build/gds/`), and its picture (`make layout-png`) |
 | `rtl/` | `dc_seq.sv`, the sequencer, and its co-simulation wrapper |
-| `benches/` | ngspice decks and the scripted benches (ac, testmode, stability, startup) |
+| `model/` | `driftcancel.va`, the Verilog-A model for OpenVAF (`make model`) |
+| `flow/` | the sequencer through the kit's stock OpenROAD flow: `run.sh`, `config.mk`, the SDC and the slack and DRC scripts (`make flow`, outputs in `build/flow/`) |
+| `benches/` | ngspice decks and the scripted benches (ac, testmode, stability, startup, model, curves), the sequencer's testbench and reset test (`logic.py`, `make logic`) and the flow bench (`flow.py`) |
 | `meas/` | measurement code (numpy, scipy), tested in `tests/` |
-| `tools/` | `gmid.py` (gm/ID tables from ngspice sweeps), `seq_ties.py` (tie-cell stand-in for the logic), `readme_table.py`, `record_doc.py` (records of runs outside CI) |
+| `tools/` | `gmid.py` (gm/ID tables from ngspice sweeps), `seq_ties.py` (tie-cell stand-in for the logic), `readme_table.py` (results tables of this file and the datasheet), `record_doc.py` and `model_records.py` (records of runs outside CI), `datasheet_plots.py` |
 | `signoff/` | configurations, the locked limits, the pending list |
 | `records/` | `crossings.toml`, the configuration of the records made outside CI |
-| `doc/` | design review table, design failures, the crossing and mismatch records, the layout picture |
+| `doc/` | the datasheet and its curves, design review table, design failures, the crossing, mismatch and model records |
 
 ## 5. Notes on the simulations
 
@@ -150,11 +154,14 @@ analysis. The source resistors are noiseless there.
 
 ## 6. Records outside CI
 
-Two records are too long for CI and are made by make targets that run `signoff sim` on
-`records/crossings.toml`. Each writes its document with `tools/record_doc.py`, naming
-the commit it ran on, and keeps every miss in it.
+Some records are too long for CI and are made by make targets that run `signoff sim`,
+on `records/crossings.toml` or, for the model bench, on `signoff/driftcancel.toml`. Each
+writes its document with `tools/record_doc.py` or `tools/model_records.py`, naming the
+commit it ran on, and keeps every miss in it.
 
 | Command | Record |
 |---|---|
 | `make crossings` | `doc/crossings.md`: each block's shortest bench and the whole-PGA benches at the crossings of process, supply, temperature and passives, and at sf and fs |
 | `make testmode-mismatch` | `doc/testmode_mismatch.md`: the testmode bench over 10 fixed-seed mismatch samples at tt and slow_cold |
+| `make model-records` | `doc/model_records.md`: on the model, with parameters from the model bench at tt, slow_cold and fast_hot: the high-pass response in slow, fast and hold mode, a 64-period HD3 spectrum, the two-tone IM3 and the slow-mode settling after a step from 0 to 48 dB |
+| `make datasheet` | the datasheet's curves in `doc/`: gain of every code and the settling step on transistors at tt, spectrum and high-pass response from the model records |

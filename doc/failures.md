@@ -158,3 +158,10 @@ simulations with the kit's models.
 - **Offset bench input below 10 mV with mismatch.** The pins also carry the virtual
   grounds' offset, so scaling the source once from one operating point missed the 10 mV
   by up to 17 %. The source is now solved from two operating points.
+- **Test-mode transient stopped at 50 ps in two mismatch samples.** In the first
+  `make testmode-mismatch` run, tt samples 9 and 10 ended with "timestep too small" on an
+  inner node of the R3s strings, at the instant the logic's first outputs close the taps
+  (d_cosim sets no output at the operating point, so the transient starts with every tap
+  open). The ten slow_cold samples read at most 0.162 dB. A 1 TOhm shunt on every node of the
+  test-mode transient lets both samples start; it moves a held C0 by under 0.1 fC in a
+  millisecond.

@@ -1,0 +1,205 @@
+# driftcancel datasheet
+
+## 1. Description
+
+driftcancel is one I or Q channel of the receive baseband of a direct-conversion
+WLAN-class radio in IHP SG13G2. It is a fully differential programmable gain amplifier
+from 0 to 48 dB in 2 dB steps. Two inverting resistive-feedback stages of 0 to 24 dB each
+are built from tapped rppd strings, whose chosen tap reaches the op-amp's virtual ground
+through an NMOS switch that carries no signal current. Each stage holds its own output
+offset with a voltage-to-current loop: the output is low-pass filtered by R3 (rhigh) and
+C0 (cmim), and a degenerated transconductor feeds the filtered output back as current
+into the virtual ground. No external capacitor is needed. The loop bandwidth is switched
+wide for a programmable time after each gain change and narrow afterwards, and a test
+mode freezes both loops for the production tester. A SystemVerilog sequencer clocked at
+20 MHz decodes the gain code and times the wide-bandwidth window.
+
+## 2. Pins
+
+The IP has the following pins.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| INP, INN | analog in | differential input, common mode VDD/3 |
+| OUTP, OUTN | analog out | differential output, common mode VDD/3 |
+| IBIAS | analog | bias reference, 10 uA drawn out of the pin by the system |
+| VCM | analog out | VDD/3 reference (bypassed inside) |
+| CLK | in | sequencer clock, 20 MHz |
+| RSTN | in | asynchronous reset, active low |
+| GAIN[4:0] | in | gain code, 2 dB per step; 25 to 31 act as 24 |
+| TEST | in | frozen-offset test mode, active high |
+| FASTCNT[7:0] | in | length of the fast window in clock periods; 0 keeps slow mode |
+
+The analog core's control nets SEL1[12:0], SEL2[12:0] (one tap per stage), FAST and HOLD
+are driven by the sequencer and are internal to the IP.
+
+## 3. Operating conditions
+
+The IP is specified over the following conditions.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Bias current drawn from IBIAS | | 10 | | uA |
+| Source impedance, per side | | 1 | | kOhm |
+| Load, per side | | 2 kOhm and 100 fF | | |
+| Clock | | 20 | | MHz |
+
+## 4. Gain codes
+
+The code is split between the stages so that stage 1 takes the gain first, which keeps
+the input-referred noise low at high gain. Stage 1 uses tap min(code, 12) and stage 2
+tap max(code - 12, 0), so the gain is 2 dB per code in every case.
+
+| Code | Stage 1 | Stage 2 | Gain (dB) |
+|---|---|---|---|
+| 0 to 12 | tap = code | tap 0 | 2 x code |
+| 13 to 24 | tap 12 | tap = code - 12 | 2 x code |
+| 25 to 31 | tap 12 | tap 12 | 48 |
+
+## 5. Sequencer
+
+The sequencer (rtl/dc_seq.sv) takes GAIN, TEST and the release of RSTN through two-flop
+synchronisers, because the pins have no timing to CLK. Its timing is given in the
+following table, in periods of the 20 MHz clock.
+
+| Event | Response |
+|---|---|
+| RSTN low, no clock | SEL decodes the GAIN pins directly, one tap per stage, FAST low |
+| first CLK edge after RSTN rises | SEL is taken over by the clocked path from the same pins and does not move |
+| fourth CLK edge after RSTN rises | a fast window of FASTCNT periods starts |
+| GAIN changes | the new code is taken on the fourth edge after the change, once two synchronised samples agree |
+| code taken | old and new taps both closed for exactly one period (make-before-break), then the new tap alone; a fast window of FASTCNT periods starts |
+| TEST rises | HOLD rises at once; FAST falls within two periods |
+| TEST falls | a fast window of FASTCNT periods starts after the synchroniser |
+
+FASTCNT is read without a synchroniser and must be held static while the clock runs.
+FASTCNT = 0 gives slow mode only. A GAIN change between the rise of RSTN and the first
+CLK edge moves SEL without overlap, because no clock edge can time one there.
+
+## 6. Offset loop and its modes
+
+Each stage's loop gain is T = Gm x R2, where R2 is the feedback part of the string at the
+stage's highest gain. The offset at the output is divided by about 1 + T, and the
+signal sees a high-pass corner of about T / (2 pi R3 C0), following "A CMOS Programmable
+Gain Amplifier with a Novel DC-offset Cancellation Technique" (Chu et al.), section II.C.
+The stage values are given in the following table.
+
+| Quantity | Stage 1 | Stage 2 | Unit |
+|---|---|---|---|
+| Transconductance Gm | 0.69 | 0.345 | mS |
+| String total | 20 | 40 | kOhm |
+| R3, slow mode | 8.6 | 8.6 | MOhm |
+| R3 added in fast mode (parallel path) | 80 | 80 | kOhm |
+| C0, differential | 20 | 20 | pF |
+
+The sequencer sets the mode from the pins as follows.
+
+| Mode | FAST | HOLD | Entered by | High-pass corner at 48 dB |
+|---|---|---|---|---|
+| Fast | 1 | 0 | a code change, the reset release, or the fall of TEST, for FASTCNT clocks | near 700 kHz |
+| Slow | 0 | 0 | the end of the fast window | near 10 kHz |
+| Hold | 0 | 1 | TEST high | none (C0 holds its charge) |
+
+The fast path's switch gate glides off through subthreshold over several signal
+periods, so R3 rises smoothly at the end of the fast window. A switch that opened at once
+would freeze the 1 MHz ripple on C0 at a random phase and leave a DC step at the output.
+
+## 7. Test mode and tester procedure
+
+In test mode (TEST high) both R3 paths open and each C0 holds the offset correction that
+the loop had reached. The stages are then DC-coupled with their offsets still cancelled,
+and the tester can measure gain with DC levels. Because mismatch offsets at 48 dB would
+drive a part into clipping if the loops were frozen at a low code, the loops are frozen at
+code 24 and the codes are walked down.
+
+The tester applies the following sequence. Times are from the testmode bench.
+
+| Step | Pins | Time |
+|---|---|---|
+| 1 | CLK running, RSTN low, GAIN = 24, TEST = 0, FASTCNT = 20 (1 us fast window), input at 0 V differential | |
+| 2 | RSTN high. The fast window runs, then slow mode | at least 30 us before step 3 |
+| 3 | TEST high. HOLD rises at once, FAST is low within two clocks | |
+| 4 | For each code from 24 down to 0: set GAIN, wait 0.2 us, apply level A, then level B | 3 us per code |
+| 5 | TEST low. A fast window starts, and the loops take up the offset again | |
+
+At each code two differential DC levels are applied at the source, +0.15 V / G(code) and
+then -0.15 V / G(code), where G(code) is the gain from the source, so the output moves
+0.15 V either way from its frozen point. Each level is held
+for 1.5 us and the output is averaged over its last 0.5 us. The DC gain is the output
+step divided by the input step, measured at the pins. Each reading is held to these
+limits:
+
+| Reading | Limit |
+|---|---|
+| DC gain against the 1 MHz AC gain of the same code, slow mode | within 0.3 dB |
+| Time from TEST high to the last reading | less than the hold time below |
+
+The hold time is the shorter of two figures of the sign-off run, each the time until
+leakage moves stage 1's C0 by 2 fC, which is 0.3 dB of test-mode gain at 48 dB. One
+(test_mode_hold) takes the filter alone with its outputs displaced 0.15 V both ways. The
+other (test_mode_hold_stage) takes the filter and the transconductor with C0 holding
+50 mV and the outputs moved 0.15 V apart, together and apart. The whole walk of 25 codes
+takes 75 us.
+
+<!-- hold begin -->
+<!-- hold end -->
+
+## 8. Results
+
+<!-- results begin -->
+<!-- results end -->
+
+## 9. Curves
+
+The curves below are drawn by `make datasheet` (tools/datasheet_plots.py), and each
+names on its face the commit it ran on. The gain and settling curves are simulations of
+the whole PGA on transistors at typical, with the stage-1 op-amp from its extracted
+layout and every other block a schematic. The spectrum and the high-pass responses come
+from the model with the parameters that the model bench took at typical. Further model
+figures at three corners are in doc/model_records.md.
+
+Gain against frequency at every code, slow mode:
+
+![gain curves](gain_curves.png)
+
+Step from code 0 to code 24 in fast mode with 10 mV DC per side at the source:
+
+![settling step](settle_step.png)
+
+Output spectrum at 48 dB, 1 MHz, 0.6 Vppd:
+
+![HD3 spectrum](hd3_spectrum.png)
+
+Gain against frequency at 48 dB in slow, fast and hold mode:
+
+![high-pass response](highpass.png)
+
+Layout of the stage-1 op-amp (`make layout-png`):
+
+![op-amp layout](pga_opamp_layout.png)
+
+## 10. Model
+
+The Verilog-A model (model/driftcancel.va) is continuous-time and written for OpenVAF,
+with every threshold a tanh and every state a capacitor. The model bench
+(benches/model.py) simulates the five leaf blocks at the corner in question, takes the
+parameters from them, and compares the model with the transistor PGA at 1 MHz and 48 dB
+(row model_agreement, within 0.5 dB). The equations follow "A CMOS Programmable Gain
+Amplifier with a Novel DC-offset Cancellation Technique" (Chu et al.), sections II.A and
+II.C, and are listed in the following table.
+
+| Part | Equation | Parameters from |
+|---|---|---|
+| Ladder | G = R2/R1, R1 = Rt/(1+G), R2 = Rt - R1 | tap ratios of both strings, Ron of the tap switch |
+| Op-amp | A(s) = A0 / (1 + s A0 / (2 pi GBW)) | loaded A0, GBW matched at 1 MHz |
+| Distortion | y = Vk tanh(x/Vk), Vk = 1/sqrt(3 a3), then a soft clip at the swing | a3 from the open-loop HD3, swing from an overdriven run |
+| Stage | H = -G (s + w0) / (s + (1+T) w0) / (1 + 1/(A beta)) | Cf, virtual-ground load, source resistance in beta |
+| Offset loop | w0 = 1/(2 R3 C0), corner (1+T) w0, DC gain G/(1+T) | Gm, R3s as an eight-section RC line, R3f, C0 |
+| Loop gain | T = Gm (R2 + Ron (1+G)) | the transconductor's current reaches the tap through the switch |
+| Transconductor | i = imax tanh(Gm (vd + vos) / (2 imax)) | DC sweep of each transconductor |
+
+The model is taken at the code-24 load of the op-amps. At lighter codes the real A0 is
+higher, and the model reads up to 0.04 dB low at codes 12 to 18 at typical.
