@@ -12,7 +12,9 @@ import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import logic  # noqa: E402
 from meas.flowreport import (FlowReportError, checked_violations,  # noqa: E402
                              read_slacks, router_violations)
 
@@ -47,6 +49,24 @@ def cell_count(folder):
         return None
 
 
+def routed_logic(folder):
+    """The sequencer's testbench and reset test on the routed netlist, zero delay."""
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise FlowReportError("PDK_ROOT is not set")
+    cells = pathlib.Path(kit) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    design = [cells / "sg13g2_udp.v", cells / "sg13g2_stdcell.v",
+              folder / "results" / STAGE / "6_final.v"]
+    try:
+        failures, _ = logic.parse_bench(logic.simulate(ROOT, folder, *logic.BENCH, design,
+                                                       "_routed"))
+        x_outputs = logic.parse_reset(logic.simulate(ROOT, folder, *logic.RESET, design,
+                                                     "_routed"))
+    except (logic.ResultError, OSError) as error:
+        raise FlowReportError(f"routed netlist: {error}") from None
+    return failures, x_outputs
+
+
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -60,6 +80,7 @@ def main():
         final = checked_violations(folder / "drc_final.rpt")
         slacks = {corner: read_slacks(folder / f"slack_{corner}.rpt", corner)
                   for corner in ("slow", "fast")}
+        gate_failures, gate_x_outputs = routed_logic(folder)
     except FlowReportError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
@@ -71,6 +92,8 @@ def main():
         setup, hold = slacks[corner]
         print(f"setup_slack_{corner}_ns = {setup:.4f}")
         print(f"hold_slack_{corner}_ns = {hold:.4f}")
+    print(f"gate_failures = {gate_failures}")
+    print(f"gate_x_outputs = {gate_x_outputs}")
     return 0
 
 

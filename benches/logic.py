@@ -66,27 +66,30 @@ def parse_reset(text):
     return count(text, "x_outputs")
 
 
-def simulate(root, folder, top, source):
+def simulate(root, folder, top, source, design=None, tag=""):
+    """Compile and run one testbench; design lists the DUT's files (the RTL by default)."""
     iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
     if not iverilog or not vvp:
         raise ResultError("iverilog and vvp are needed on PATH")
-    for path in (root / source, root / RTL):
+    design = [pathlib.Path(path) for path in design] if design else [root / RTL]
+    for path in [root / source] + design:
         if not path.is_file():
             raise ResultError(f"missing {path}")
 
-    image = folder / f"{top}.vvp"
+    name = f"{top}{tag}"
+    image = folder / f"{name}.vvp"
     build = subprocess.run([iverilog, "-g2012", "-s", top, "-o", str(image),
-                            str(root / source), str(root / RTL)],
+                            str(root / source)] + [str(path) for path in design],
                            capture_output=True, text=True)
-    (folder / f"{top}.compile.log").write_text(build.stdout + build.stderr)
+    (folder / f"{name}.compile.log").write_text(build.stdout + build.stderr)
     if build.returncode != 0:
-        raise ResultError(f"{top}: iverilog exit {build.returncode}\n{build.stderr}")
+        raise ResultError(f"{name}: iverilog exit {build.returncode}\n{build.stderr}")
 
     result = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True)
-    log = folder / f"{top}.log"
+    log = folder / f"{name}.log"
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise ResultError(f"{top}: vvp exit {result.returncode}, see {log}")
+        raise ResultError(f"{name}: vvp exit {result.returncode}, see {log}")
     return read_log(log)
 
 

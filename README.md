@@ -123,7 +123,7 @@ the test-mode transient (about 13 minutes at each corner); it is listed in
 | `rtl/` | `dc_seq.sv`, the sequencer, and its co-simulation wrapper |
 | `model/` | `driftcancel.va`, the Verilog-A model for OpenVAF (`make model`) |
 | `flow/` | the sequencer through the kit's stock OpenROAD flow: `run.sh`, `config.mk`, the SDC and the slack and DRC scripts (`make flow`, outputs in `build/flow/`) |
-| `benches/` | ngspice decks and the scripted benches (ac, testmode, stability, startup, model, curves), the sequencer's testbench and reset test (`logic.py`, `make logic`) and the flow bench (`flow.py`) |
+| `benches/` | ngspice decks and the scripted benches (ac, testmode, stability, startup, model, curves), the sequencer's testbench and reset test (`logic.py`, `make logic`) and the flow bench (`flow.py`), which also runs the testbench and reset test on the routed netlist |
 | `meas/` | measurement code (numpy, scipy), tested in `tests/` |
 | `tools/` | `gmid.py` (gm/ID tables from ngspice sweeps), `seq_ties.py` (tie-cell stand-in for the logic), `readme_table.py` (results tables of this file and the datasheet), `record_doc.py` and `model_records.py` (records of runs outside CI), `datasheet_plots.py` |
 | `signoff/` | configurations, the locked limits, the pending list |
