@@ -85,7 +85,8 @@ The table lists every finding.
      - moderate
      - The tester freezes at code 24 and walks the codes down.
      - ``testmode`` bench; ``make testmode-mismatch`` runs it over 10 fixed-seed samples at
-       tt and slow_cold, recorded in ``doc/testmode_mismatch.md``.
+       tt and slow_cold, recorded in ``doc/testmode_mismatch.md``: every sample within
+       0.3 dB, worst 0.194 dB (tt sample 4).
    * - DR9
      - Leaving test mode started no fast window; stage 2 stayed saturated for 150 to
        230 us.
