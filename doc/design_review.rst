@@ -11,8 +11,6 @@ specification added two cases (R2-1, R2-2), and a reading of the first cut's sim
 records added four more (R3-1 to R3-4), and the sequencer's self-checking bench two
 (R4-1, R4-2). Each finding below gives the failing case,
 its severity, the fix carried into the design, and the test or run that now covers it.
-"Not yet" names the part that is still to be built; such items are also in
-``signoff/pending``.
 
 The table lists every finding.
 

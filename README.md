@@ -50,7 +50,7 @@ Configuration `signoff/driftcancel.toml`:
 | \|output DC offset\| at the 48 dB code, untrimmed, 10 mV differential DC at the input pins, slow mode, every mismatch sample | at most 50 | 20.494 | mV | fast_hot sample 6 | 0.53319 | 20.494 | met on the schematic |
 | mean VDD current over the last microsecond of a transient, clock running | at most 5 | 3.6795 | mA | tt | 3.6795 | 3.6795 | met on the schematic |
 | gain step 0 to 48 dB in fast mode, 10 mV differential DC at the input: time after the code change until the output stays within 20 mV of its final DC | at most 3 | 1.8483 | us | slow_cold | 0.89578 | 1.8483 | met on the schematic |
-| test mode (R3 open, C0 holding): worst \|DC gain from two input levels - 1 MHz AC gain\| over the 25 codes | at most 0.3 | 0.11156 | dB | fast_hot | 0.019817 | 0.11156 | met on the schematic |
+| test mode (R3 open, C0 holding): worst \|DC gain from two input levels - 1 MHz AC gain\| over the 25 codes | at most 0.3 | 0.11155 | dB | fast_hot | 0.019818 | 0.11155 | met on the schematic |
 | stretch: input-referred noise at 1 MHz, 48 dB, slow mode, source resistors noiseless, from .noise | at most 15 | 37.926 | nV/rtHz | slow_cold | 36.244 | 37.926 | missed on the schematic (stretch) |
 | DC loop gain Gm*R2 of the DC-offset loop at the stage's highest gain, the smaller of the two stages | at least 10 | 14.023 |  | fast_hot | 14.023 | 17.509 | met on the schematic |
 | differential loop phase margin of each stage's op-amp, worst over both stages at codes 0, 12 and 24 | at least 50 | 68.601 | deg | fast_hot | 68.601 | 76.106 | met on the schematic |
@@ -59,14 +59,14 @@ Configuration `signoff/driftcancel.toml`:
 | time from VDD reaching 90% until both outputs are within 20 mV of their final DC and common mode | at most 10 | 0 | us | tt | 0 | 0 | met on the schematic |
 | whole IP with its logic acting: codes stepped through the GAIN pins, worst \|gain at 1 MHz - 2*code dB\| from the transient | at most 0.5 | 0.15424 | dB | tt | 0.15424 | 0.15424 | met on the schematic |
 | whole IP with its logic acting, at every corner | at most 1 | 0.15424 | dB | tt | 0.13497 | 0.15424 | met on the schematic |
-| \|model gain - transistor gain\| at 1 MHz and the 48 dB code; model parameters from block simulations at the same corner | at most 0.5 |  | dB |  |  |  | not measured |
-| failed checks of the sequencer's self-checking bench | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after reset in the Icarus reset test | at most 0 |  |  |  |  |  | not measured |
-| violations left after detailed routing of the sequencer | at most 0 |  |  |  |  |  | not measured |
-| flow_setup_slow | at least 0 |  | ns |  |  |  | not measured |
-| flow_hold_slow | at least 0 |  | ns |  |  |  | not measured |
-| flow_setup_fast | at least 0 |  | ns |  |  |  | not measured |
-| flow_hold_fast | at least 0 |  | ns |  |  |  | not measured |
+| \|model gain - transistor gain\| at 1 MHz and the 48 dB code; model parameters from block simulations at the same corner | at most 0.5 | 0.0017799 | dB | tt | 6.9011e-06 | 0.0017799 | met on the schematic |
+| failed checks of the sequencer's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs unknown after reset in the Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
+| violations left after detailed routing of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
+| flow_setup_slow | at least 0 | 27.63 | ns | tt | 27.63 | 27.63 | met |
+| flow_hold_slow | at least 0 | 0.6196 | ns | tt | 0.6196 | 0.6196 | met |
+| flow_setup_fast | at least 0 | 28.85 | ns | tt | 28.85 | 28.85 | met |
+| flow_hold_fast | at least 0 | 0.198 | ns | tt | 0.198 | 0.198 | met |
 | differential loop phase margin at typical, worst over both stages at codes 0, 12 and 24 | at least 60 | 72.739 | deg | tt | 72.739 | 72.739 | met on the schematic |
 | operating point started with every output at 1.1 V: output common mode from VCM, code 0 | at most 50 | 40.551 | mV | slow_cold | 0.18362 | 40.551 | met on the schematic |
 | op-amp open-loop HD3 at 0.3 Vpk differential, 1 MHz, into its stage-1 load | at most -40 | -50.331 | dBc | slow_cold | -51.991 | -50.331 | met |
@@ -74,6 +74,8 @@ Configuration `signoff/driftcancel.toml`:
 | op-amp DC gain loaded by 1.05 kOhm per side, typical | at least 58 | 60.781 | dB | tt | 60.781 | 60.781 | met |
 | ladder tap ratios: worst step error with an ideal amplifier, 20 k and 40 k strings | at most 0.1 | 0.0044823 | dB | fast_hot | 4.8144e-05 | 0.0044823 | met on the schematic |
 | d_cosim transient: reset decode, fast windows, make-before-break overlap and taps right | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| failed checks of the sequencer's testbench on the routed netlist | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs unknown after reset on the routed netlist | at most 0 | 0 |  | tt | 0 | 0 | met |
 | \|output common mode - VCM\| at the 48 dB code in the offset bench, every mismatch sample | at most 30 | 8.3231 | mV | fast_hot sample 9 | 0.072068 | 8.3231 | met on the schematic |
 | time for C0 leakage, outputs displaced 0.15 V both ways, to move stage 1's C0 by 2 fC (0.3 dB of test-mode gain at 48 dB) | at least 1 | 4.8455 | ms | fast_hot | 4.8455 | 402.49 | met on the schematic |
 | stage-1 filter and transconductor in test mode, C0 holding 50 mV, outputs moved 0.15 V apart, together and apart in fast mode: time until the transconductor's differential output current has moved by what 2 fC on C0 would make; a case that never gets there counts the whole 5 ms transient | at least 1 | 2.3316 | ms | fast_hot | 2.3316 | 4.995 | met on the schematic |
@@ -84,11 +86,11 @@ Configuration `signoff/pga_opamp.toml`:
 |---|---|---|---|---|---|---|---|
 | differential phase margin of the op-amp alone in kit resistors equal to the 0 dB network (10 k and 10 k per side), loaded as stage 2 | at least 50 | 74.334 | deg | fast_hot | 74.334 | 80.72 | met |
 
-Run: CI run of .ci/run on a clean clone of commit d55e5b6 with an empty HOME, 2026-12-23; the op-amp is its extracted layout in both stages, every other block a schematic. CPU time of both `signoff run` commands: 172 CPU-minutes.
+Run: CI run of .ci/run on a clean clone of commit 2b80b51 with an empty HOME, 2026-12-23; the op-amp is its extracted layout in both stages, every other block a schematic. CPU time of both `signoff run` commands: 196 CPU-minutes.
 <!-- table end -->
 
-Figures not yet met, and parts not yet built, are listed in `signoff/pending`, which CI
-prints.
+In that run both configurations ended `SIGNOFF PASS`. Figures not yet met (the noise
+stretch row and the CPU budget) are listed in `signoff/pending`, which CI prints.
 
 ## 3. Use
 
@@ -109,10 +111,10 @@ machine, not in this repository. Its last line is the verdict, and only `SIGNOFF
 is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 The run whose table is shown took the CPU time stated under the table, measured as the
-user and system time of both `signoff run` commands, and 27 minutes on 8 cores. The CPU
+user and system time of both `signoff run` commands, and 31 minutes on 8 cores. The CPU
 time is over the design's budget of 150 CPU-minutes, because the extracted op-amps double
-the test-mode transient (about 13 minutes at each corner); it is listed in
-`signoff/pending`.
+the test-mode transient (about 13 minutes at each corner), and the model bench with its
+planted fault adds about 15 CPU-minutes; it is listed in `signoff/pending`.
 
 ## 4. Repository
 
@@ -146,7 +148,9 @@ ngspice then silently takes a pseudo-transient one. The static decks therefore u
 figure is read (offset, dcoc, hd3; 0.04 mV at the output), 1 GOhm in the latch bench
 (final common mode moved by about 3 mV) and in the scripted AC decks (1 MHz gains moved
 by under 0.001 dB). Every static run fails if the
-pseudo-transient fallback appears in its log. The noise bench keeps the sparse solver,
+pseudo-transient fallback appears in its log. The test-mode transient has a 1 TOhm shunt
+on every node, because two mismatch samples stopped at its first tap closure without it
+(a held C0 moves by under 0.1 fC in a millisecond). The noise bench keeps the sparse solver,
 because KLU breaks `.noise`.
 
 Input-referred noise is estimated from `.noise`, which ngspice offers without periodic
