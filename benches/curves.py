@@ -3,22 +3,17 @@
 # curves.py  gain against frequency at every code
 # ---------------------------------------------------------------------------
 """AC sweep of the whole PGA at each of the 25 codes in slow mode, control nets held by
-tie cells. Leaves gain_c<code>.wrdata in the run folder for the datasheet's plot and
-prints each code's gain at 1 MHz and its -3 dB bandwidth."""
+tie cells, with the ac bench's sweep deck. Leaves code<code>/gain.wrdata in the run folder
+for the datasheet's plot and prints each code's gain at 1 MHz and its -3 dB bandwidth."""
 import os
 import sys
 
 import numpy as np
 
-from decks import MeasurementError, run, static_deck, ties_file
+from ac import deck
+from decks import MeasurementError, run, ties_file
 from meas.gain import upper_3db
 from meas.waves import figure, read_wrdata
-
-
-def deck(code, ties, path):
-    return static_deck(f"gain curve at code {code}", code, ties, f"""ac dec 20 1k 1g
-let gain = abs((v(OUTP) - v(OUTN)) / (v(INP) - v(INN)))
-wrdata {path} gain""")
 
 
 def main():
@@ -28,9 +23,8 @@ def main():
         for code in range(25):
             run_dir = os.path.join(folder, f"code{code}")
             os.makedirs(run_dir, exist_ok=True)
-            path = os.path.join(folder, f"gain_c{code}.wrdata")
-            run(run_dir, "ac", deck(code, ties_file(run_dir, code), path), static=True)
-            freq, wave = read_wrdata(path, ["gain"])
+            run(run_dir, "ac", deck(code, ties_file(run_dir, code), sweep=True), static=True)
+            freq, wave = read_wrdata(os.path.join(run_dir, "gain.wrdata"), ["gain"])
             gain_db = 20 * np.log10(wave["gain"])
             lines += [figure(f"gain_c{code}_db", float(np.interp(6.0, np.log10(freq), gain_db))),
                       figure(f"bw_c{code}_mhz", upper_3db(freq, gain_db, 1e6) / 1e6)]

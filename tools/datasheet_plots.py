@@ -42,7 +42,7 @@ def save(path):
 def gain_curves(folder, run, out):
     plt.figure(figsize=SIZE)
     for code in range(25):
-        freq, wave = read_wrdata(folder / f"gain_c{code}.wrdata", ["gain"])
+        freq, wave = read_wrdata(folder / f"code{code}" / "gain.wrdata", ["gain"])
         plt.semilogx(freq, 20 * np.log10(wave["gain"]), lw=0.8,
                      color="C0" if code % 2 == 0 else "C1")
     plt.xlim(1e3, 1e9)

@@ -20,7 +20,9 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches"))
 
+from decks import LOAD, run  # noqa: E402
 from meas.gain import lower_3db  # noqa: E402
 from meas.spectrum import hd3_dbc, im3_dbc, spectrum_dbc  # noqa: E402
 from meas.timing import final_value, settle_time  # noqa: E402
@@ -74,12 +76,7 @@ vcmi  CMI   0   {{vdd/3}}
 rsp   SP    INP 1k
 rsn   SN    INN 1k
 
-* load, 2 k per side to a floating centre
-rlp   OUTP  LDC 2k
-rln   OUTN  LDC 2k
-clp   OUTP  0   100f
-cln   OUTN  0   100f
-
+{LOAD}
 * control pins
 {pins}
 vfast FAST  0 {fast}
@@ -99,22 +96,6 @@ pre_osdi {osdi}
 
 def static_code(code):
     return lambda k: "{vdd}" if (code >> k) & 1 else "0"
-
-
-def run(folder, name, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                              text=True, timeout=3600)
-    except (OSError, subprocess.TimeoutExpired) as err:
-        raise RecordError(f"{name}: ngspice did not run ({err})") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "aborted" in line]
-    if done.returncode != 0 or bad:
-        raise RecordError(f"{name}: ngspice failed: {bad[:2]}")
 
 
 AC_SOURCE = """vsp   SP    CMI dc 0 ac 0.5
@@ -283,7 +264,7 @@ def main():
             try:
                 results[corner].update(record(args.out / corner, corner, args.osdi.resolve(),
                                               params))
-            except (RecordError, MeasurementError, OSError) as err:
+            except (RecordError, MeasurementError, OSError, subprocess.SubprocessError) as err:
                 failures.append((corner, name, str(err).replace("|", "/")))
     write_doc(args.doc, results, failures, args.command, sources)
     for corner in results:
