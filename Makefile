@@ -135,7 +135,7 @@ datasheet: model-records layout-png
 	$(call record_run,datasheet,curves settle --corner tt)
 	@test "$$(cat $(RECORDS)/datasheet.status)" = 0 || { echo "datasheet runs failed"; exit 1; }
 	$(PYTHON) tools/datasheet_plots.py --curves $(RECORDS)/datasheet/spec/curves/tt \
-	    --settle $(RECORDS)/datasheet/spec/settle/tt --model $(RECORDS)/model/tt \
+	    --settle $(RECORDS)/datasheet/spec/settle/tt/positive --model $(RECORDS)/model/tt \
 	    --command "make datasheet" --out doc
 
 # sizing tables, outside CI

@@ -41,15 +41,37 @@ xdut  VDD 0 INP INN OUTP OUTN IBIAS VCM
 """
 
 
-def source(tran=""):
+def source(tran="", dc=0):
     tail = f" {tran}" if tran else ""
     return f"""* source, 1 k per side, common mode VDD/3
 vcmi  CMI   0   {{vdd/3}}
-vsp   SP    CMI dc 0 ac 0.5{tail}
-vsn   CMI   SN  dc 0 ac 0.5{tail}
+vsp   SP    CMI dc {dc:g} ac 0.5{tail}
+vsn   CMI   SN  dc {dc:g} ac 0.5{tail}
 rsp   SP    INP 1k
 rsn   SN    INN 1k
 """
+
+
+CLOCK = "vclk  CLK   0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)"
+RELEASE = "pwl(0 0 0.2u 0 0.2001u {vdd})"
+
+
+def logic_pins(title, gain, fastcnt, rstn=RELEASE, test="0", high="{vdd}"):
+    """Sources on the logic pins, the 20 MHz clock running.
+
+    gain is a code or a dict of one source per bit; high is the level of a set bit.
+    """
+    lines = [f"* logic pins: {title}", CLOCK, f"vrstn RSTN  0 {rstn}"]
+    for k in range(4, -1, -1):
+        if isinstance(gain, dict):
+            value = gain[k]
+        else:
+            value = high if (gain >> k) & 1 else "0"
+        lines.append(f"vg{k}   GAIN{k} 0 {value}")
+    lines.append(f"vtest TEST  0 {test}")
+    lines += [f"vf{k}   FASTCNT{k} 0 " + (high if (fastcnt >> k) & 1 else "0")
+              for k in range(7, -1, -1)]
+    return "\n".join(lines) + "\n"
 
 
 def logic(cell, extra=""):
@@ -76,8 +98,16 @@ TAPS = ("let vhalf = v(VDD)/2\n"
         + "let taps2 = " + " + ".join(f"t2_{k}" for k in range(13)) + "\n")
 
 
-def static_deck(title, code, ties, analysis):
-    """Whole IP at one code, control nets held by tie cells; one tap per stage checked."""
+def static_deck(title, code, ties, analysis, fast=False):
+    """Whole IP at one code, control nets held by tie cells; one tap per stage checked.
+
+    With fast, FAST is held high by a tie cell of its own in place of the RTL's reset
+    level, for the fast mode's AC response.
+    """
+    cells = logic("dc_seq_ties")
+    if fast:
+        cells = cells.replace("FAST HOLD dc_seq_ties", "FAST_RESET HOLD dc_seq_ties")
+        cells += "* fast mode\nxfast FAST VDD 0 sg13g2_tiehi\n"
     return f"""{title}
 {header()}.include {ties}
 
@@ -85,7 +115,7 @@ def static_deck(title, code, ties, analysis):
 {source()}
 {LOAD}
 {static_pins(code)}
-{logic("dc_seq_ties")}
+{cells}
 {DUT}
 * KLU and a 1 GOhm shunt on every node: without them the operating point
 * fails at slow_cold on the megohm R3 strings; the shunts move the output by

@@ -61,13 +61,18 @@ def hd3(args):
     return [figure("hd3_dbc", value), figure("vout_ppd", 2 * fundamental)]
 
 
+def settle_figures(folder, t0, tol=0.02, span=0.5e-6, tag=""):
+    """Settling after the gain step at t0 against the run's own final output DC."""
+    t, w = read_wrdata(os.path.join(run_dir(folder), "settle.wrdata"), ["out", "pins"])
+    final = final_value(t, w["out"], span)
+    pins = final_value(t, w["pins"], span)
+    value = settle_time(t, w["out"], t0, tol, final)
+    return [figure(f"settle{tag}_us", value * 1e6), figure(f"vout_final{tag}_mv", final * 1e3),
+            figure(f"vin_pins{tag}_mv", pins * 1e3)]
+
+
 def settle(args):
-    t, w = read_wrdata(os.path.join(run_dir(args.dir), "settle.wrdata"), ["out", "pins"])
-    final = final_value(t, w["out"], args.span)
-    pins = final_value(t, w["pins"], args.span)
-    value = settle_time(t, w["out"], args.t0, args.tol, final)
-    return [figure("settle_us", value * 1e6), figure("vout_final_mv", final * 1e3),
-            figure("vin_pins_mv", pins * 1e3)]
+    return settle_figures(args.dir, args.t0, args.tol, args.span, args.tag)
 
 
 def function(args):
@@ -92,17 +97,22 @@ def function(args):
 
 
 def startup(args):
+    """Start-up against the targets: differential output at zero and output common mode
+    at VCM (the wrdata's cm column is already taken from VCM). A run that never gets
+    there reads the whole time from VDD at 90 % to its end."""
     folder = run_dir(args.dir)
-    worst = []
-    for name in ("startup0", "startup12"):
-        t, w = read_wrdata(os.path.join(folder, name + ".wrdata"), ["dm", "cm", "vdd"])
+    worst, lines = [], []
+    for code in (0, 12):
+        t, w = read_wrdata(os.path.join(folder, f"startup{code}.wrdata"), ["dm", "cm", "vdd"])
         vdd = final_value(t, w["vdd"], args.span)
         t90 = crossing(t, w["vdd"], 0.9 * vdd)
-        times = [settle_time(t, w[key], t90, args.tol, final_value(t, w[key], args.span))
+        times = [settle_time(t, w[key], t90, args.tol, 0.0, unsettled="whole")
                  for key in ("dm", "cm")]
         worst.append(max(times))
-    return [figure("t_start_c0_us", worst[0] * 1e6), figure("t_start_c12_us", worst[1] * 1e6),
-            figure("t_start_us", max(worst) * 1e6)]
+        lines += [figure(f"t_start_c{code}_us", worst[-1] * 1e6),
+                  figure(f"vout_end_c{code}_mv", w["dm"][-1] * 1e3),
+                  figure(f"vocm_end_c{code}_mv", w["cm"][-1] * 1e3)]
+    return lines + [figure("t_start_us", max(worst) * 1e6)]
 
 
 def main(argv=None):
@@ -118,6 +128,7 @@ def main(argv=None):
     p.add_argument("--t0", type=float, required=True)
     p.add_argument("--tol", type=float, default=0.02)
     p.add_argument("--span", type=float, default=0.5e-6)
+    p.add_argument("--tag", default="")
     p = sub.add_parser("function")
     p.add_argument("dir", nargs="?")
     p.add_argument("--codes", type=int, nargs="+", required=True)

@@ -6,18 +6,23 @@ import numpy as np
 from .waves import MeasurementError
 
 
-def settle_time(t, y, t0, tol, final):
+def settle_time(t, y, t0, tol, final, unsettled="fail"):
     """Time after t0 from which |y - final| stays within tol up to the end of the run.
 
-    Returns 0 when y is within tol from t0 on. Fails when y is outside tol at the end.
+    Returns 0 when y is within tol from t0 on. When y is outside tol at the end, the run
+    fails, or with unsettled="whole" the figure is the whole time from t0 to the end.
     """
     if tol <= 0:
         raise MeasurementError("tolerance must be positive")
     after = t >= t0
     if not np.any(after):
         raise MeasurementError(f"t0 = {t0:g} s after the end of the run")
+    if unsettled not in ("fail", "whole"):
+        raise MeasurementError(f"unsettled={unsettled!r}: fail or whole")
     ta, err = t[after], np.abs(y[after] - final) > tol
     if err[-1]:
+        if unsettled == "whole":
+            return float(ta[-1] - t0)
         raise MeasurementError("not settled at the end of the run")
     if not np.any(err):
         return 0.0

@@ -105,11 +105,15 @@ def test_settle_never(tmp_path):
     assert main(["settle", str(tmp_path), "--t0", "2e-6"]) == 1
 
 
-def write_startup(path, tau):
+def write_startup(path, tau, cm_level=0.0, dm_level=0.0, late=None):
+    """VDD ramps to 1.2 V in 10 us (90 % at 9 us); dm decays from 0.5 V with tau onto
+    dm_level, cm sits at cm_level from VCM; with late, cm is 0.3 V off until that time."""
     t = np.linspace(0, 30e-6, 6001)
     vdd = np.minimum(t / 10e-6, 1.0) * 1.2
-    dm = np.where(t < 9e-6, 0.5, 0.5 * np.exp(-(t - 9e-6) / tau))
-    cm = np.zeros_like(t)
+    dm = np.where(t < 9e-6, 0.5, dm_level + (0.5 - dm_level) * np.exp(-(t - 9e-6) / tau))
+    cm = np.full_like(t, cm_level)
+    if late is not None:
+        cm = np.where(t < late, 0.3, cm)
     np.savetxt(path, np.column_stack([t, dm, t, cm, t, vdd]))
 
 
@@ -124,4 +128,40 @@ def test_startup_worst_in_both_orders(tmp_path, capsys, taus):
 
 def test_startup_missing(tmp_path):
     write_startup(tmp_path / "startup0.wrdata", 1e-6)
+    assert main(["startup", str(tmp_path)]) == 1
+
+
+def test_startup_stuck_away_from_vcm_is_not_zero(tmp_path, capsys):
+    # outputs settled on their own final values, but 0.4 V off VCM: the whole 21 us
+    write_startup(tmp_path / "startup0.wrdata", 1e-6, cm_level=0.4)
+    write_startup(tmp_path / "startup12.wrdata", 1e-6)
+    assert main(["startup", str(tmp_path)]) == 0
+    got = figures(capsys)
+    assert got["t_start_c0_us"] == pytest.approx(21.0, rel=1e-3)
+    assert got["t_start_us"] == pytest.approx(21.0, rel=1e-3)
+    assert got["vocm_end_c0_mv"] == pytest.approx(400.0, rel=1e-3)
+
+
+def test_startup_differential_offset_counts(tmp_path, capsys):
+    # differential output settles at 30 mV, outside the 20 mV band around zero
+    write_startup(tmp_path / "startup0.wrdata", 1e-6)
+    write_startup(tmp_path / "startup12.wrdata", 1e-6, dm_level=0.03)
+    assert main(["startup", str(tmp_path)]) == 0
+    got = figures(capsys)
+    assert got["t_start_c12_us"] == pytest.approx(21.0, rel=1e-3)
+    assert got["t_start_c0_us"] == pytest.approx(1e6 * 1e-6 * np.log(25), rel=0.01)
+
+
+@pytest.mark.parametrize("lates", [(15e-6, 12e-6), (12e-6, 15e-6)])
+def test_startup_late_common_mode(tmp_path, capsys, lates):
+    # common mode 0.3 V off VCM until 15 us: 6 us after VDD reached 90 %
+    write_startup(tmp_path / "startup0.wrdata", 1e-6, late=lates[0])
+    write_startup(tmp_path / "startup12.wrdata", 1e-6, late=lates[1])
+    assert main(["startup", str(tmp_path)]) == 0
+    assert figures(capsys)["t_start_us"] == pytest.approx(6.0, abs=0.01)
+
+
+def test_startup_garbled(tmp_path):
+    write_startup(tmp_path / "startup0.wrdata", 1e-6)
+    (tmp_path / "startup12.wrdata").write_text("0 1 2\n1 nan\n")
     assert main(["startup", str(tmp_path)]) == 1
