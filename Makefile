@@ -124,10 +124,11 @@ empty :=
 space := $(empty) $(empty)
 
 model-records: rtl layout model
-	$(call record_run,model_params,model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)),signoff/driftcancel.toml)
-	@test "$$(cat $(RECORDS)/model_params.status)" = 0 || { echo "model bench failed"; exit 1; }
+	$(call record_run,model_params,model hd3 --corner $(subst $(space),$(comma),$(MODEL_CORNERS)),signoff/driftcancel.toml)
+	@test "$$(cat $(RECORDS)/model_params.status)" = 0 || { echo "model or hd3 bench failed"; exit 1; }
 	$(PYTHON) tools/model_records.py --osdi $(BUILD)/model/driftcancel.osdi \
 	    $(foreach c,$(MODEL_CORNERS),--params $(c)=$(RECORDS)/model_params/spec/model/$(c)/model_parameters.txt) \
+	    --hd3 $(RECORDS)/model_params/spec/values.csv \
 	    --out $(RECORDS)/model --doc doc/model_records.md --command "make model-records"
 
 # datasheet curves: gain and settling on transistors at tt, spectrum and high-pass on the model

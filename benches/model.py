@@ -377,25 +377,27 @@ let mag = db((v(OUTP) - v(OUTN)) / (v(INP) - v(INN)))
 wrdata sweep.wrdata mag"""
 
 
-def pga_deck(ties):
-    return static_deck(f"transistor PGA at code {CODE}", CODE, ties,
-                       f"set numdgt=10\nac lin 1 1meg 1meg\n{GAIN_PRINT}\n{SWEEP}")
+def pga_deck(ties, fast=False):
+    mode = "fast" if fast else "slow"
+    return static_deck(f"transistor PGA at code {CODE}, {mode} mode", CODE, ties,
+                       f"set numdgt=10\nac lin 1 1meg 1meg\n{GAIN_PRINT}\n{SWEEP}", fast=fast)
 
 
-def model_deck(osdi, params):
+def model_deck(osdi, params, fast=False):
     pins = "\n".join(f"vg{k}   GAIN{k} 0 " + ("{vdd}" if (CODE >> k) & 1 else "0")
                      for k in range(4, -1, -1))
     items = [f"{name}={value:.9g}" for name, value in params.items()]
     rows = "\n".join("+ " + " ".join(items[i:i + 4]) for i in range(0, len(items), 4))
-    return f"""Verilog-A model at code {CODE}
+    mode = "fast" if fast else "slow"
+    return f"""Verilog-A model at code {CODE}, {mode} mode
 {header(levels=False)}
 vdd   VDD   0 {{vdd}}
 
 {source()}
 {LOAD}
-* gain code, slow mode, no hold
+* gain code, {mode} mode, no hold
 {pins}
-vfast FAST  0 0
+vfast FAST  0 {"{vdd}" if fast else "0"}
 vhold HOLD  0 0
 
 ndut  VDD 0 INP INN OUTP OUTN VCM GAIN4 GAIN3 GAIN2 GAIN1 GAIN0 FAST HOLD pga_model
@@ -467,35 +469,49 @@ def parameters(folder):
 
 
 def responses(folder, params):
-    """Gain at 1 MHz, DC gain and band edges of the transistor PGA and of the model."""
-    pga_dir = os.path.join(folder, "pga")
-    os.makedirs(pga_dir, exist_ok=True)
-    pga = gain(run(pga_dir, "pga", pga_deck(ties_file(pga_dir, CODE)), static=True))
+    """Gain at 1 MHz, DC gain and band edges from the passband peak, of the transistor
+    PGA and of the model, in slow and in fast mode."""
+    found, osdi = {}, None
+    for mode, fast in (("slow", False), ("fast", True)):
+        suffix = "" if mode == "slow" else "_fast"
+        pga_dir = os.path.join(folder, "pga" + suffix)
+        os.makedirs(pga_dir, exist_ok=True)
+        pga = gain(run(pga_dir, "pga", pga_deck(ties_file(pga_dir, CODE), fast), static=True))
 
-    model_dir = os.path.join(folder, "model")
-    os.makedirs(model_dir, exist_ok=True)
-    model = gain(run(model_dir, "model", model_deck(compile_model(model_dir), params),
-                     static=True))
+        model_dir = os.path.join(folder, "model" + suffix)
+        os.makedirs(model_dir, exist_ok=True)
+        osdi = osdi or compile_model(model_dir)
+        model = gain(run(model_dir, "model", model_deck(osdi, params, fast), static=True))
 
-    found = {}
-    for name, run_dir, at_tone in (("model", model_dir, model), ("pga", pga_dir, pga)):
-        freq, sweep = read_wrdata(os.path.join(run_dir, "sweep.wrdata"), ["mag"])
-        edges = band_edges(freq, sweep["mag"], 20 * np.log10(abs(at_tone)))
-        found[name] = (at_tone, sweep["mag"][0], *edges)
+        for name, run_dir, at_tone in (("model", model_dir, model), ("pga", pga_dir, pga)):
+            freq, sweep = read_wrdata(os.path.join(run_dir, "sweep.wrdata"), ["mag"])
+            lower, upper = band_edges(freq, sweep["mag"], float(np.max(sweep["mag"])))
+            found[name, mode] = {"tone": at_tone, "dc_db": sweep["mag"][0], "lower": lower,
+                                 "upper": upper}
     return found
 
 
+def error_pct(model, pga):
+    return 100 * abs(model / pga - 1)
+
+
 def figures(params, info, found):
-    model, pga = found["model"][0], found["pga"][0]
+    model, pga = found["model", "slow"]["tone"], found["pga", "slow"]["tone"]
     model_db, pga_db = 20 * np.log10(abs(model)), 20 * np.log10(abs(pga))
     lines = [figure("gain_diff_db", abs(model_db - pga_db)),
              figure("model_gain_db", model_db),
              figure("pga_gain_db", pga_db),
              figure("phase_diff_deg", np.degrees(np.angle(model / pga)))]
     for name in ("model", "pga"):
-        _, dc_gain, lower, upper = found[name]
-        lines += [figure(f"{name}_dc_db", dc_gain), figure(f"{name}_fhp_khz", lower / 1e3),
-                  figure(f"{name}_bw_mhz", upper / 1e6)]
+        slow, fast = found[name, "slow"], found[name, "fast"]
+        lines += [figure(f"{name}_dc_db", slow["dc_db"]),
+                  figure(f"{name}_fhp_slow_khz", slow["lower"] / 1e3),
+                  figure(f"{name}_fhp_fast_khz", fast["lower"] / 1e3),
+                  figure(f"{name}_bw_mhz", slow["upper"] / 1e6)]
+    for key, mode, edge in (("fhp_slow", "slow", "lower"), ("fhp_fast", "fast", "lower"),
+                            ("bw", "slow", "upper")):
+        lines.append(figure(f"{key}_err_pct", error_pct(found["model", mode][edge],
+                                                         found["pga", mode][edge])))
 
     for s in (1, 2):
         ratio = params[f"ratio{s}_12"]

@@ -11,14 +11,16 @@ import sys
 
 import numpy as np
 
-from decks import (DUT, LOAD, SUPPLY, MeasurementError, cosim, header, logic, run,
+from decks import (DUT, LOAD, SUPPLY, MeasurementError, cosim, header, logic, logic_pins, run,
                    static_deck, ties_file)
 from meas.waves import figure, read_wrdata
 
-FREEZE = 30e-6          # TEST rises; the fast window and the glide are over by then
-SLOT = 3e-6             # per code: level A, then level B
-LEVEL = 1.5e-6
-AVERAGE = 0.5e-6        # end of each level
+FASTCNT = 100           # 5 us fast window after the reset release
+FREEZE = 12e-6          # TEST rises; the fast window and the glide are over by then
+FIRST = 13e-6           # first code's slot
+SLOT = 1.3e-6           # per code: the code and level A, then level B
+LEVEL = 0.7e-6
+AVERAGE = 0.2e-6        # end of each level
 OUT_STEP = 0.15         # differential output swing of each level from the frozen point
 
 
@@ -35,9 +37,13 @@ def pwl(points):
 
 
 def tran_deck(source_gains):
-    """Codes 24 -> 0 after the freeze; per side source levels +a then -a."""
+    """Codes 24 -> 0 after the freeze; per side source levels +a then -a.
+
+    Each code is set at its slot's start with level A. The new tap arrives at least
+    0.2 us later, so level B of the code before is read up to that edge.
+    """
     edge = 1e-10
-    starts = [FREEZE + 1e-6 + SLOT * k for k in range(25)]
+    starts = [FIRST + SLOT * k for k in range(25)]
     codes = list(range(24, -1, -1))
     side = [(0.0, "0")]
     gain_bits = {bit: [(0.0, "{vdd}" if (24 >> bit) & 1 else "0")] for bit in range(5)}
@@ -48,15 +54,11 @@ def tran_deck(source_gains):
         for bit in range(5):
             value = "{vdd}" if (code >> bit) & 1 else "0"
             if value != gain_bits[bit][-1][1]:
-                gain_bits[bit] += [(start - 0.2e-6, gain_bits[bit][-1][1]),
-                                   (start - 0.2e-6 + edge, value)]
+                gain_bits[bit] += [(start, gain_bits[bit][-1][1]), (start + edge, value)]
     stop = starts[-1] + SLOT
-    pins = ["* logic pins: reset released at 0.2 us, 1 us fast window, freeze at 30 us",
-            "vclk  CLK   0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)",
-            "vrstn RSTN  0 pwl(0 0 0.2u 0 0.2001u {vdd})"]
-    pins += [f"vg{bit}   GAIN{bit} 0 {pwl(gain_bits[bit])}" for bit in range(4, -1, -1)]
-    pins += [f"vtest TEST  0 pwl(0 0 {FREEZE * 1e9:.1f}n 0 {(FREEZE + edge) * 1e9:.1f}n {{vdd}})"]
-    pins += [f"vf{k}   FASTCNT{k} 0 " + ("{vdd}" if (20 >> k) & 1 else "0") for k in range(7, -1, -1)]
+    test = f"pwl(0 0 {FREEZE * 1e9:.1f}n 0 {(FREEZE + edge) * 1e9:.1f}n {{vdd}})"
+    pins = logic_pins("reset released at 0.2 us, 5 us fast window, freeze at 12 us",
+                      {bit: pwl(gain_bits[bit]) for bit in range(5)}, FASTCNT, test=test)
     text = f"""test-mode transient
 {header()}{cosim()}
 
@@ -69,8 +71,7 @@ rsp   SP    INP 1k
 rsn   SN    INN 1k
 
 {LOAD}
-{chr(10).join(pins)}
-
+{pins}
 {logic("dc_seq_logic", " vdd={vdd}")}
 {DUT}
 * A 1 TOhm shunt on every node. Without it two tt mismatch samples stopped at
@@ -110,15 +111,14 @@ def main():
             gain_ac[code], gain_src[code] = wave["gain"][0], wave["gsrc"][0]
         text, starts, codes = tran_deck(gain_src)
         run_dir = os.path.join(folder, "tran")
-        # the extracted op-amps double the transient, about 13 minutes at tt
-        run(run_dir, "tran", text, timeout=4800)
+        run(run_dir, "tran", text, timeout=3600)
         t, wave = read_wrdata(os.path.join(run_dir, "tran.wrdata"), ["out", "pins"])
         errors = []
         for start, code in zip(starts, codes):
             out_a = window_mean(t, wave["out"], start + LEVEL)
-            out_b = window_mean(t, wave["out"], start + SLOT - 0.05e-6)
+            out_b = window_mean(t, wave["out"], start + SLOT - 10e-9)
             pin_a = window_mean(t, wave["pins"], start + LEVEL)
-            pin_b = window_mean(t, wave["pins"], start + SLOT - 0.05e-6)
+            pin_b = window_mean(t, wave["pins"], start + SLOT - 10e-9)
             if abs(pin_a - pin_b) <= 0:
                 raise MeasurementError(f"code {code}: no input step")
             gain_dc = (out_a - out_b) / (pin_a - pin_b)

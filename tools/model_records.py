@@ -10,6 +10,7 @@ bench took from block simulations at each corner.
         --out build/records/model --doc doc/model_records.md --command "make model-records"
 """
 import argparse
+import csv
 import datetime
 import pathlib
 import subprocess
@@ -23,7 +24,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from decks import LOAD, run  # noqa: E402
-from meas.gain import lower_3db  # noqa: E402
+from meas.model import band_edges  # noqa: E402
 from meas.spectrum import hd3_dbc, im3_dbc, spectrum_dbc  # noqa: E402
 from meas.timing import final_value, settle_time  # noqa: E402
 from meas.waves import MeasurementError, read_wrdata  # noqa: E402
@@ -118,7 +119,9 @@ wrdata hp_{mode}.wrdata gain"""))
             figures["hold_droop_100hz_db"] = float(np.interp(2.0, np.log10(freq), gain_db)
                                                    - figures["gain_1mhz_hold_db"])
         else:
-            figures[f"corner_{mode}_khz"] = lower_3db(freq, gain_db, 1e6) / 1e3
+            lower, upper = band_edges(freq, gain_db, float(np.max(gain_db)))
+            figures[f"corner_{mode}_khz"] = lower / 1e3
+            figures[f"bw_{mode}_mhz"] = upper / 1e6
     return figures
 
 
@@ -193,18 +196,40 @@ RECORDS = (("high-pass response", highpass), ("distortion", distortion),
            ("slow-mode settling", slow_settling))
 
 ROWS = (
-    ("corner_slow_khz", "high-pass corner at 48 dB, slow mode", "kHz", "near 10"),
-    ("corner_fast_khz", "high-pass corner at 48 dB, fast mode", "kHz", "near 700"),
+    ("corner_slow_khz", "high-pass corner at 48 dB, slow mode, 3 dB under the passband peak",
+     "kHz", "near 10"),
+    ("corner_fast_khz", "high-pass corner at 48 dB, fast mode, 3 dB under the passband peak",
+     "kHz", "near 700"),
+    ("bw_slow_mhz", "-3 dB bandwidth at 48 dB, slow mode, from the passband peak", "MHz",
+     "at least 5"),
     ("hold_droop_100hz_db", "hold mode: gain at 100 Hz against 1 MHz", "dB", ""),
     ("gain_1mhz_slow_db", "gain at 1 MHz, code 24, slow mode", "dB", ""),
     ("hd3_dbc", "HD3 at 1 MHz, 0.6 Vppd, 64-period spectrum after 200 us", "dBc",
      "at most -46 (stretch -55)"),
     ("out_peak_v", "output peak of that run, differential", "V", "0.3"),
+    ("hd3_pga_dbc", "HD3 of the transistor PGA at the same corner (hd3 bench, 8 periods)",
+     "dBc", "at most -46 (stretch -55)"),
+    ("hd3_diff_db", "model HD3 less transistor HD3", "dB", ""),
     ("im3_dbc", "IM3, 0.9 and 1.1 MHz, 0.6 Vppd together", "dBc", ""),
     ("settle_slow_ms", "0 to 48 dB in slow mode only, 10 mV per side DC: within 20 mV of final",
      "ms", ""),
     ("final_dc_mv", "final output DC of that run", "mV", ""),
 )
+
+
+def transistor_hd3(path):
+    """{corner: hd3_48db} from the values.csv of a signoff run of the hd3 bench."""
+    found = {}
+    with open(path, newline="") as handle:
+        for row in csv.DictReader(handle):
+            if row.get("row") == "hd3_48db":
+                try:
+                    found[row["where"]] = float(row["value"])
+                except (KeyError, ValueError):
+                    raise RecordError(f"{path}: unreadable hd3_48db row {row}") from None
+    if not found:
+        raise RecordError(f"{path}: no hd3_48db row")
+    return found
 
 
 def write_doc(path, results, failures, command, sources):
@@ -242,6 +267,8 @@ def main():
     parser.add_argument("--osdi", type=pathlib.Path, required=True)
     parser.add_argument("--params", action="append", required=True,
                         help="CORNER=PATH of a model bench run's model_parameters.txt")
+    parser.add_argument("--hd3", type=pathlib.Path, required=True,
+                        help="values.csv of a signoff run of the hd3 bench at the same corners")
     parser.add_argument("--out", type=pathlib.Path, required=True)
     parser.add_argument("--doc", required=True)
     parser.add_argument("--command", required=True)
@@ -249,6 +276,11 @@ def main():
     if not args.osdi.exists():
         sys.exit(f"model_records: {args.osdi} missing, run make model")
     results, failures, sources = {}, [], {}
+    try:
+        hd3_pga = transistor_hd3(args.hd3)
+    except (RecordError, OSError) as err:
+        hd3_pga = {}
+        failures.append(("every corner", "transistor HD3", str(err)))
     for item in args.params:
         corner, _, path = item.partition("=")
         if corner not in VDD:
@@ -266,6 +298,12 @@ def main():
                                               params))
             except (RecordError, MeasurementError, OSError, subprocess.SubprocessError) as err:
                 failures.append((corner, name, str(err).replace("|", "/")))
+        if corner in hd3_pga:
+            results[corner]["hd3_pga_dbc"] = hd3_pga[corner]
+            if "hd3_dbc" in results[corner]:
+                results[corner]["hd3_diff_db"] = results[corner]["hd3_dbc"] - hd3_pga[corner]
+        elif hd3_pga:
+            failures.append((corner, "transistor HD3", f"{args.hd3}: no hd3_48db at {corner}"))
     write_doc(args.doc, results, failures, args.command, sources)
     for corner in results:
         print(corner, " ".join(f"{k}={v:.4g}" for k, v in results[corner].items()))
