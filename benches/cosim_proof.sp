@@ -113,6 +113,11 @@ let tran_ok = tran_ok and (abs(mbb1 - 1) lt 0.1) and (abs(mbb2 - 1) lt 0.1)
 let tran_ok = tran_ok and (max_taps1 eq 2) and (max_taps2 eq 2) and (min_taps1 eq 1) and (min_taps2 eq 1)
 let tran_ok = tran_ok and (chg_taps1 eq 1) and (chg_taps2 eq 1) and (chg_s1 gt vth) and (chg_s2 gt vth)
 let tran_ok = tran_ok and (test_hold gt vth) and (test_fast lt 0.1 * vth) and (end_fast lt 0.1 * vth)
+* registered outputs: the new tap 4 to 5 clocks after a change, the window
+* with it, and the windows after the release and the fall of TEST 4 to 5
+* clocks after their pins
+let tran_ok = tran_ok and (change_latency gt 3.9) and (change_latency lt 5.1) and (abs(f2_on - t_new1) lt 0.1 * tclk)
+let tran_ok = tran_ok and (release_latency gt 3.9) and (release_latency lt 5.1) and (testfall_latency gt 3.9) and (testfall_latency lt 5.1)
 print release_win change_win testfall_win mbb1 mbb2
 print change_latency release_latency testfall_latency
 print tran_ok

@@ -6,11 +6,12 @@
 module dc_seq_tb;
 
     localparam real HALF          = 25.0;       // 20 MHz clock
-    localparam int  MAX_TICKS     = 100000;     // half periods before the run is abandoned
+    localparam int  MAX_TICKS     = 400000;     // half periods before the run is abandoned
     localparam int  RANDOM_CLOCKS = 30000;
     localparam int  SEED          = 4711;
-    localparam int  CASES         = 12;
+    localparam int  CASES         = 16;
     localparam int  TRACE         = 300;
+    localparam real SKEW          = 1.0;        // bit skew of a GAIN change, first to last bit
 
     // ------------------------------------------------------------------
     // pins and device
@@ -45,16 +46,21 @@ module dc_seq_tb;
     // reference model
     // ------------------------------------------------------------------
     // GAIN and TEST are sampled at every rising edge while RSTN is high, and
-    // an edge acts on the samples of two and three edges before. A code is
-    // taken when those two agree, from the fourth edge after RSTN rose (the
-    // release) on. SEL shows the pins until the first edge after RSTN rose,
-    // which takes the code from them.
-    int         edges_up;              // rising edges since RSTN rose, saturating
-    logic [4:0] gain_seen [0:2];       // clamped GAIN samples, newest first
-    logic       test_seen [0:2];
-    logic [4:0] code_m, prev_m;
-    logic       overlap_m;
-    int         count_m;
+    // an edge acts on the samples of two and three edges before. A TEST
+    // pulse is held until the first edge with TEST low, so every pulse is
+    // sampled. From the fourth edge after RSTN rose, the first pair of
+    // agreeing samples is taken as the code, and each later agreeing pair
+    // that differs from it is a change. SEL and FAST are registers one edge
+    // behind that state. SEL also shows the pin decode, in reset and until
+    // two edges after the first code was taken.
+    int          edges_up;             // rising edges since RSTN rose, saturating
+    logic [4:0]  gain_seen [0:2];      // clamped GAIN samples, newest first
+    logic        test_held = 1'b0;     // TEST since the last edge that saw it low
+    logic        test_seen [0:2];
+    logic [4:0]  code_m;
+    logic        loaded_m, overlap_m, shown_m, handed_m, fast_m;
+    logic [12:0] reg1_m, reg2_m;
+    int          count_m;
 
     function automatic logic [4:0] clamped(input logic [4:0] pins);
         return (pins > 5'd24) ? 5'd24 : pins;
@@ -75,12 +81,20 @@ module dc_seq_tb;
     endfunction
 
     function automatic logic [12:0] taps_of(input int stage, input int code);
+        code = clamped(code);
         return one_tap(stage == 1 ? stage1_tap(code) : stage2_tap(code));
     endfunction
 
     task automatic model_reset();
         edges_up  = 0;
+        code_m    = 5'd0;
+        loaded_m  = 1'b0;
         overlap_m = 1'b0;
+        shown_m   = 1'b0;
+        handed_m  = 1'b0;
+        fast_m    = 1'b0;
+        reg1_m    = 13'd0;
+        reg2_m    = 13'd0;
         count_m   = 0;
         for (int i = 0; i < 3; i++) begin
             gain_seen[i] = 5'd0;
@@ -90,48 +104,58 @@ module dc_seq_tb;
 
     task automatic model_edge();
         logic [4:0] newer, older;
-        logic       running, accept, load;
-        running = (edges_up >= 4);
-        newer   = gain_seen[1];
-        older   = gain_seen[2];
-        edges_up = (edges_up < 8) ? edges_up + 1 : 8;
-        accept  = (edges_up >= 4) && (newer == older) && (newer != code_m);
-        load    = accept || (edges_up == 4) || (running && test_seen[2] && !test_seen[1]);
+        logic       armed, first, accept, load;
+        armed  = (edges_up >= 3);
+        newer  = gain_seen[1];
+        older  = gain_seen[2];
+        first  = armed && !loaded_m && (newer == older);
+        accept = loaded_m && (newer == older) && (newer != code_m);
+        load   = first || accept || (loaded_m && test_seen[2] && !test_seen[1]);
 
-        if (edges_up == 1) begin
-            code_m    = clamped(gain);
-            prev_m    = code_m;
-            overlap_m = 1'b0;
-        end else if (accept) begin
-            prev_m    = code_m;
-            code_m    = newer;
-            overlap_m = 1'b1;
-        end else begin
-            overlap_m = 1'b0;
+        if (loaded_m) begin
+            reg1_m = taps_of(1, code_m) | (overlap_m ? reg1_m : 13'd0);
+            reg2_m = taps_of(2, code_m) | (overlap_m ? reg2_m : 13'd0);
         end
+        fast_m   = loaded_m && (count_m != 0) && !test_seen[1];
+        handed_m = shown_m;
+        shown_m  = loaded_m;
 
-        if (load)             count_m = fastcnt;
-        else if (count_m > 0) count_m = count_m - 1;
+        if (first || accept) code_m = newer;
+        loaded_m  = loaded_m || first;
+        overlap_m = accept;
+
+        if (load)              count_m = fastcnt;
+        else if (test_seen[1]) count_m = 0;
+        else if (count_m > 0)  count_m = count_m - 1;
 
         gain_seen[2] = gain_seen[1];
         gain_seen[1] = gain_seen[0];
         gain_seen[0] = clamped(gain);
         test_seen[2] = test_seen[1];
         test_seen[1] = test_seen[0];
-        test_seen[0] = test;
+        test_seen[0] = test_held;
+        edges_up     = (edges_up < 16) ? edges_up + 1 : 16;
     endtask
 
-    always @(posedge clk) if (rstn === 1'b1) model_edge();
+    always @(posedge clk) begin
+        if (rstn === 1'b1) model_edge();
+        test_held = (test === 1'b1);
+    end
+    always @(posedge test) test_held = 1'b1;
     always @(negedge rstn) model_reset();
 
+    function automatic bit pins_on();
+        return (rstn !== 1'b1) || !handed_m;
+    endfunction
+
     function automatic logic [12:0] want_sel(input int stage);
-        if (rstn !== 1'b1 || edges_up == 0)
-            return taps_of(stage, clamped(gain));
-        return taps_of(stage, code_m) | (overlap_m ? taps_of(stage, prev_m) : 13'd0);
+        logic [12:0] registered;
+        registered = (rstn === 1'b1) ? ((stage == 1) ? reg1_m : reg2_m) : 13'd0;
+        return registered | (pins_on() ? taps_of(stage, gain) : 13'd0);
     endfunction
 
     function automatic logic want_fast();
-        return (rstn === 1'b1) && (edges_up >= 4) && (count_m != 0) && !test_seen[1];
+        return (rstn === 1'b1) && fast_m;
     endfunction
 
     // ------------------------------------------------------------------
@@ -166,24 +190,54 @@ module dc_seq_tb;
 
     task automatic check_outputs();
         logic [12:0] want1, want2;
-        bit          in_reset;
-        want1    = want_sel(1);
-        want2    = want_sel(2);
-        in_reset = (rstn !== 1'b1);
+        want1 = want_sel(1);
+        want2 = want_sel(2);
         verify(sel1 === want1, $sformatf("sel1 %b, model %b", sel1, want1));
         verify(sel2 === want2, $sformatf("sel2 %b, model %b", sel2, want2));
         verify(fast === want_fast(), $sformatf("fast %b, model %b", fast, want_fast()));
-        verify(hold === test, $sformatf("hold %b, test %b", hold, test));
-        verify(known(sel1) && known(sel2) && ones(sel1) >= 1 && ones(sel2) >= 1
-               && ones(sel1) <= 2 && ones(sel2) <= 2,
-               $sformatf("sel1 %b sel2 %b: one or two taps per stage", sel1, sel2));
-        if (in_reset)
-            verify(ones(sel1) == 1 && ones(sel2) == 1,
-                   $sformatf("sel1 %b sel2 %b: one tap per stage in reset", sel1, sel2));
     endtask
 
     logic checking = 1'b0;
     always @(negedge clk) if (checking) check_outputs();
+
+    // ------------------------------------------------------------------
+    // continuous monitor
+    // ------------------------------------------------------------------
+    // Every change of an output is checked 1 ps later: known levels, one or
+    // two taps per stage, one in reset, HOLD equal to TEST. While a skewed
+    // change is watched, each tap must belong to the old or the new code,
+    // except that the pin decode, while on, shows the pins as they pass
+    // through other values.
+    logic        monitoring = 1'b0;
+    logic        skew_watch = 1'b0;
+    logic [4:0]  skew_from, skew_to;
+
+    task automatic watch();
+        logic [12:0] allowed1, allowed2;
+        logic [4:0]  now;
+        verify(known(sel1) && known(sel2) && (fast === 1'b0 || fast === 1'b1),
+               $sformatf("unknown output: sel1 %b sel2 %b fast %b", sel1, sel2, fast));
+        verify(ones(sel1) >= 1 && ones(sel2) >= 1 && ones(sel1) <= 2 && ones(sel2) <= 2,
+               $sformatf("sel1 %b sel2 %b: one or two taps per stage", sel1, sel2));
+        if (rstn !== 1'b1)
+            verify(ones(sel1) == 1 && ones(sel2) == 1,
+                   $sformatf("sel1 %b sel2 %b: one tap per stage in reset", sel1, sel2));
+        verify(hold === test, $sformatf("hold %b, test %b", hold, test));
+        if (skew_watch) begin
+            allowed1 = taps_of(1, skew_from) | taps_of(1, skew_to);
+            allowed2 = taps_of(2, skew_from) | taps_of(2, skew_to);
+            now      = clamped(gain);
+            if (pins_on() && now != clamped(skew_from) && now != clamped(skew_to)) begin
+                allowed1 |= taps_of(1, gain);
+                allowed2 |= taps_of(2, gain);
+            end
+            verify((sel1 & ~allowed1) == 13'd0 && (sel2 & ~allowed2) == 13'd0,
+                   $sformatf("%0d -> %0d: sel1 %b sel2 %b with GAIN %0d", skew_from, skew_to,
+                             sel1, sel2, gain));
+        end
+    endtask
+
+    always @(sel1, sel2, fast, hold, test) if (monitoring) #0.001 watch();
 
     // ------------------------------------------------------------------
     // traces: outputs at each falling edge
@@ -242,18 +296,52 @@ module dc_seq_tb;
         return clean && ((old_taps == new_taps) || (both == 1 && phase == 2));
     endfunction
 
+    // Every traced clock shows the old taps, the new taps or both, each step
+    // keeps a tap closed, and the trace ends on the new taps alone.
+    function automatic bit kept_a_tap(input int stage, input int from, input int to);
+        logic [12:0] old_taps, new_taps, now, previous;
+        bit          clean;
+        old_taps = taps_of(stage, from);
+        new_taps = taps_of(stage, to);
+        clean    = 1;
+        for (int i = 0; i < trace_len; i++) begin
+            now = traced(stage, i);
+            if (now !== old_taps && now !== new_taps && now !== (old_taps | new_taps)) clean = 0;
+            if (i > 0 && (now & previous) == 13'd0) clean = 0;
+            previous = now;
+        end
+        return clean && traced(stage, trace_len - 1) === new_taps;
+    endfunction
+
     function automatic int fast_clocks();
         int n = 0;
         for (int i = 0; i < trace_len; i++) if (trace_fast[i] === 1'b1) n++;
         return n;
     endfunction
 
-    // FAST high in one unbroken run at most
-    function automatic bit fast_unbroken();
+    function automatic int fast_runs();
         int runs = 0;
         for (int i = 0; i < trace_len; i++)
             if (trace_fast[i] === 1'b1 && (i == 0 || trace_fast[i - 1] !== 1'b1)) runs++;
-        return runs <= 1;
+        return runs;
+    endfunction
+
+    // FAST high in one unbroken run at most
+    function automatic bit fast_unbroken();
+        return fast_runs() <= 1;
+    endfunction
+
+    // length of the last run of FAST, which must end inside the trace
+    function automatic int last_run();
+        int n = 0;
+        int i = trace_len - 1;
+        if (trace_fast[i] === 1'b1) return -1;
+        while (i >= 0 && trace_fast[i] !== 1'b1) i--;
+        while (i >= 0 && trace_fast[i] === 1'b1) begin
+            n++;
+            i--;
+        end
+        return n;
     endfunction
 
     // first traced clock with two taps in either stage, or -1
@@ -299,6 +387,32 @@ module dc_seq_tb;
         #0.5 check_outputs();
     endtask
 
+    // GAIN from its present code to another, bit by bit in the given order
+    // (three bits of bit number each, first bit lowest) over SKEW, the first
+    // bit lead ns before the next rising edge
+    task automatic skewed_change(input logic [4:0] to, input logic [14:0] order, input real lead);
+        int  moving [5];
+        int  n, bit_number;
+        real step, waited;
+        n = 0;
+        for (int i = 0; i < 5; i++) begin
+            bit_number = order[3 * i +: 3];
+            if (gain[bit_number] !== to[bit_number]) begin
+                moving[n] = bit_number;
+                n++;
+            end
+        end
+        step = (n > 1) ? SKEW / (n - 1) : 0.0;
+        @(negedge clk);
+        #(HALF - lead);
+        waited = 0.0;
+        for (int i = 0; i < n; i++) begin
+            #(step * i - waited);
+            waited = step * i;
+            gain[moving[i]] = to[moving[i]];
+        end
+    endtask
+
     int random_state = SEED;
 
     function automatic int draw(input int range);
@@ -316,6 +430,12 @@ module dc_seq_tb;
         current = index;
     endtask
 
+    task automatic test_pulse(input real width);
+        test = 1'b1;
+        #(width);
+        test = 1'b0;
+    endtask
+
     // ------------------------------------------------------------------
     // cases
     // ------------------------------------------------------------------
@@ -331,7 +451,11 @@ module dc_seq_tb;
         case_name[8]  = "double_change";
         case_name[9]  = "test_mode";
         case_name[10] = "release_overlap";
-        case_name[11] = "random";
+        case_name[11] = "handover_skew";
+        case_name[12] = "test_short";
+        case_name[13] = "test_in_window";
+        case_name[14] = "glitch_free";
+        case_name[15] = "random";
         for (int i = 0; i < CASES; i++) begin
             case_checks[i] = 0;
             case_failed[i] = 0;
@@ -342,8 +466,10 @@ module dc_seq_tb;
         begin_case(0);
         #0.001;
         check_outputs();
+        watch();
         verify(sel1 === one_tap(12) && sel2 === one_tap(6),
                $sformatf("code 18 at time 0: sel1 %b sel2 %b", sel1, sel2));
+        monitoring = 1'b1;
 
         // every code in reset, no clock
         begin_case(1);
@@ -364,7 +490,8 @@ module dc_seq_tb;
         end
         test = 1'b0;
 
-        // release with the clock running: SEL holds, one fast window
+        // release with the clock running: SEL holds, one fast window from
+        // the fifth edge
         begin_case(2);
         gain     = 5'd10;
         fastcnt  = 8'd7;
@@ -381,10 +508,11 @@ module dc_seq_tb;
         verify(first_overlap() == -1, "a tap move at the release with GAIN static");
         verify(fast_clocks() == 7 && fast_unbroken(),
                $sformatf("fast window after release: %0d clocks, want 7", fast_clocks()));
-        verify(first_fast() == 4,
-               $sformatf("fast window after release starts at clock %0d, want 4", first_fast()));
+        verify(first_fast() == 5,
+               $sformatf("fast window after release starts at clock %0d, want 5", first_fast()));
 
-        // make before break, one clock
+        // make before break, one clock, the new tap on the fifth edge after
+        // the change
         begin_case(3);
         fastcnt = 8'd3;
         begin
@@ -400,6 +528,9 @@ module dc_seq_tb;
                     verify(made_before_break(stage, pairs[p][0], pairs[p][1]),
                            $sformatf("stage %0d from code %0d to %0d", stage,
                                      pairs[p][0], pairs[p][1]));
+                verify(first_overlap() == 5,
+                       $sformatf("%0d -> %0d: new tap at clock %0d, want 5", pairs[p][0],
+                                 pairs[p][1], first_overlap()));
             end
         end
 
@@ -575,8 +706,8 @@ module dc_seq_tb;
         begin
             bit low;
             low = 1;
-            for (int i = 2; i < trace_len; i++) if (trace_fast[i] !== 1'b0) low = 0;
-            verify(low, "FAST high while TEST is high, past the synchroniser");
+            for (int i = 3; i < trace_len; i++) if (trace_fast[i] !== 1'b0) low = 0;
+            verify(low, "FAST high while TEST is high, past the synchroniser and its register");
         end
         repeat (240) @(posedge clk);
         #1 verify(fast === 1'b0 && hold === 1'b1, "FAST high or HOLD low late in test mode");
@@ -589,39 +720,163 @@ module dc_seq_tb;
                $sformatf("fall of TEST: fast for %0d clocks, want 6", fast_clocks()));
         verify(first_overlap() == -1, "the fall of TEST moved a tap");
 
-        // GAIN change around the synchronised release
+        // GAIN change around the hand-over: RSTN rose 20 ns after an edge,
+        // GAIN changes before the first edge after it (late 0) or 10 ns
+        // after the late-th edge. Until the pin decode goes off at the sixth
+        // edge it shows the change at once; the registers may still take
+        // the old code first, and every later step keeps a tap closed.
         begin_case(10);
         fastcnt = 8'd3;
         begin
             int pairs [3][2];
             pairs = '{'{18, 7}, '{0, 24}, '{24, 12}};
             for (int p = 0; p < 3; p++)
-                for (int late = 0; late <= 5; late++) begin
+                for (int late = 0; late <= 7; late++) begin
                     int from, to;
                     from = pairs[p][0];
                     to   = pairs[p][1];
                     restart(from);
-                    // RSTN rose 20 ns after an edge: change before the first
-                    // edge after it (late 0) or after the late-th edge
                     if (late == 0) #5;
                     else begin
                         repeat (late) @(posedge clk);
                         #10;
                     end
                     set_gain(to);
-                    record(12);
+                    record(14);
                     if (late == 0)
                         verify(first_overlap() == -1 && trace1[0] === taps_of(1, to)
-                               && trace1[11] === taps_of(1, to) && trace2[11] === taps_of(2, to),
+                               && trace1[13] === taps_of(1, to) && trace2[13] === taps_of(2, to),
                                $sformatf("%0d -> %0d before the first edge after RSTN", from, to));
+                    else if (late <= 5)
+                        verify(kept_a_tap(1, from, to) && kept_a_tap(2, from, to)
+                               && (trace1[0] & taps_of(1, to)) != 0
+                               && (trace2[0] & taps_of(2, to)) != 0,
+                               $sformatf("%0d -> %0d after edge %0d of the release", from, to, late));
                     else
                         verify(made_before_break(1, from, to) && made_before_break(2, from, to),
                                $sformatf("%0d -> %0d after edge %0d of the release", from, to, late));
                 end
         end
 
-        // long random run against the model
+        // GAIN bits skewed by 1 ns across one of the first eight edges after
+        // RSTN rose, hand-over edges included: the taps are the old code's
+        // or the new code's at every instant but those where the pin decode
+        // shows the pins in between
         begin_case(11);
+        fastcnt = 8'd3;
+        begin
+            int   pairs [8][2];
+            logic [14:0] orders [3];
+            real  leads [4];
+            pairs  = '{'{15, 16}, '{16, 15}, '{24, 7}, '{7, 24}, '{0, 31}, '{31, 0},
+                       '{12, 13}, '{11, 20}};
+            orders = '{{3'd4, 3'd3, 3'd2, 3'd1, 3'd0}, {3'd0, 3'd1, 3'd2, 3'd3, 3'd4},
+                       {3'd3, 3'd1, 3'd0, 3'd2, 3'd4}};
+            leads  = '{0.9, 0.62, 0.38, 0.1};
+            for (int p = 0; p < 8; p++)
+                for (int nth = 1; nth <= 8; nth++)
+                    for (int o = 0; o < 3; o++)
+                        for (int l = 0; l < 4; l++) begin
+                            restart(pairs[p][0]);
+                            skew_from  = pairs[p][0];
+                            skew_to    = pairs[p][1];
+                            skew_watch = 1'b1;
+                            repeat (nth - 1) @(posedge clk);
+                            skewed_change(pairs[p][1], orders[o], leads[l]);
+                            record(14);
+                            skew_watch = 1'b0;
+                            verify(kept_a_tap(1, pairs[p][0], pairs[p][1])
+                                   && kept_a_tap(2, pairs[p][0], pairs[p][1]),
+                                   $sformatf("%0d -> %0d skewed across edge %0d, order %0d, lead %0.2f",
+                                             pairs[p][0], pairs[p][1], nth, o, leads[l]));
+                            verify(fast_clocks() >= 3,
+                                   $sformatf("%0d -> %0d skewed across edge %0d: no fast window",
+                                             pairs[p][0], pairs[p][1], nth));
+                        end
+        end
+
+        // TEST pulses shorter than a clock: HOLD follows the pin and a
+        // window of exactly FASTCNT clocks follows, with the taps still
+        begin_case(12);
+        fastcnt = 8'd6;
+        begin
+            real widths [5];
+            real starts [5];
+            widths = '{0.2, 5.0, 20.0, 4.0, 49.0};
+            starts = '{10.0, 10.0, 20.0, 48.0, 30.0};  // from a rising edge
+            for (int k = 0; k < 5; k++) begin
+                settle((k % 2) ? 5'd17 : 5'd5, 16);
+                after_edge(starts[k]);
+                test_pulse(widths[k]);
+                record(20);
+                verify(fast_clocks() == 6 && fast_unbroken() && last_run() == 6,
+                       $sformatf("TEST pulse of %0.1f ns: fast for %0d clocks, want 6",
+                                 widths[k], fast_clocks()));
+                verify(first_overlap() == -1 && hold === 1'b0,
+                       $sformatf("TEST pulse of %0.1f ns moved a tap or left HOLD high", widths[k]));
+            end
+        end
+
+        // TEST inside a running window: the window stops, and the one after
+        // the fall is exactly FASTCNT clocks long
+        begin_case(13);
+        fastcnt = 8'd20;
+        begin
+            real widths [4];
+            widths = '{3.0, 50.0, 150.0, 600.0};
+            for (int k = 0; k < 4; k++) begin
+                settle((k % 2) ? 5'd20 : 5'd9, 30);
+                after_edge(10.0);
+                set_gain((k % 2) ? 5'd9 : 5'd20);
+                repeat (10) @(posedge clk);
+                #1 verify(fast === 1'b1, "no window running before the TEST pulse");
+                after_edge(12.0);
+                test_pulse(widths[k]);
+                record(40);
+                verify(last_run() == 20 && fast_runs() <= 2,
+                       $sformatf("TEST of %0.1f ns in a window: last window %0d clocks, want 20",
+                                 widths[k], last_run()));
+            end
+        end
+
+        // GAIN and FASTCNT unknown between two clock edges, out of reset and
+        // after the hand-over: if SEL and FAST hold their levels through it,
+        // no change on those pins can reach them, whatever the gate delays
+        begin_case(14);
+        begin
+            logic [4:0]  codes [4];
+            logic [12:0] held1, held2;
+            logic        held_fast;
+            codes = '{5'd0, 5'd13, 5'd24, 5'd7};
+            for (int k = 0; k < 8; k++) begin
+                fastcnt = (k < 4) ? 8'd200 : 8'd128;
+                restart(codes[k % 4]);
+                repeat (10) @(posedge clk);
+                if (k >= 4) begin
+                    after_edge(10.0);
+                    set_gain(codes[(k + 1) % 4]);
+                    repeat (4 + k) @(posedge clk);
+                end
+                for (int n = 0; n < 6; n++) begin
+                    after_edge(5.0);
+                    held1     = sel1;
+                    held2     = sel2;
+                    held_fast = fast;
+                    gain      = 5'bx;
+                    fastcnt   = 8'bx;
+                    #40;
+                    verify(sel1 === held1 && sel2 === held2 && fast === held_fast,
+                           $sformatf("unknown GAIN and FASTCNT reached sel1 %b sel2 %b fast %b",
+                                     sel1, sel2, fast));
+                    gain    = codes[(k + (k >= 4)) % 4];
+                    fastcnt = (k < 4) ? 8'd200 : 8'd128;
+                    #0.5 check_outputs();
+                end
+            end
+        end
+
+        // long random run against the model
+        begin_case(15);
         begin
             int roll;
             for (int n = 0; n < RANDOM_CLOCKS; n++) begin
@@ -641,11 +896,15 @@ module dc_seq_tb;
                         #(off_edge());
                         test = ~test;
                         #0.5 check_outputs();
-                    end else if (roll < 20) begin
+                    end else if (roll < 14) begin
+                        #(off_edge() - 0.5);
+                        test_pulse(0.3 + draw(20));
+                        #0.5 check_outputs();
+                    end else if (roll < 24) begin
                         #(off_edge());
                         fastcnt = (draw(8) == 0) ? 8'd255 : 8'(draw(12));
                         #0.5 check_outputs();
-                    end else if (roll < 156) begin
+                    end else if (roll < 160) begin
                         logic [4:0] code;
                         int         timing;
                         code   = (draw(3) == 0) ? 5'(22 + draw(10)) : 5'(draw(32));
@@ -674,7 +933,8 @@ module dc_seq_tb;
         end
 
         // results
-        checking = 1'b0;
+        checking   = 1'b0;
+        monitoring = 1'b0;
         for (int i = 0; i < CASES; i++) begin
             if (case_checks[i] == 0) begin
                 $display("FAIL %s ran no check", case_name[i]);

@@ -15,6 +15,15 @@ BENCH = ("dc_seq_tb",       "benches/dc_seq_tb.sv")
 RESET = ("dc_seq_reset_tb", "benches/dc_seq_reset_tb.sv")
 
 CASE = re.compile(r"case (\w+) checks=(\d+) failed=(\d+)")
+PHASE = re.compile(r"phase (\w+) samples=(\d+) unknown=(\d+)")
+
+# every case of dc_seq_tb and every phase of dc_seq_reset_tb, in order
+BENCH_CASES = ("reset_time0", "reset_codes", "release", "make_before_break", "fast_window",
+               "fastcnt_zero", "clamp", "edge_change", "double_change", "test_mode",
+               "release_overlap", "handover_skew", "test_short", "test_in_window", "glitch_free",
+               "random")
+RESET_PHASES = ("unknown_inputs", "reset_no_clock", "release_no_clock", "reset_clock_stopped",
+                "reset_clock_running", "reset_unknown_pins", "release_after_unknown")
 
 
 class ResultError(Exception):
@@ -39,31 +48,46 @@ def count(text, name):
     return int(match[1])
 
 
-def parse_bench(text):
-    """Failures and per-case lines of dc_seq_tb; the case counts must add up."""
-    failures = count(text, "failures")
-    cases = []
+def sections(text, prefix, pattern, names):
+    """Lines 'prefix NAME a=N b=M' as (NAME, N, M), exactly the given names in order."""
+    found = []
     for line in text.splitlines():
-        if line.startswith("case "):
-            match = CASE.fullmatch(line.strip())
+        if line.startswith(prefix + " "):
+            match = pattern.fullmatch(line.strip())
             if not match:
-                raise ResultError(f"garbled case line: {line!r}")
-            cases.append((match[1], int(match[2]), int(match[3])))
-    if not cases:
-        raise ResultError("no case lines")
-    idle = [name for name, checks, _ in cases if checks == 0]
+                raise ResultError(f"garbled {prefix} line: {line!r}")
+            found.append((match[1], int(match[2]), int(match[3])))
+    listed = tuple(name for name, _, _ in found)
+    if listed != names:
+        missing = [name for name in names if name not in listed]
+        raise ResultError(f"{prefix} lines {', '.join(listed) or 'none'}; "
+                          f"want {', '.join(names)}" + (f" (missing {', '.join(missing)})"
+                                                        if missing else ""))
+    idle = [name for name, checks, _ in found if checks == 0]
     if idle:
-        raise ResultError(f"cases without a check: {', '.join(idle)}")
+        raise ResultError(f"{prefix}s without a check: {', '.join(idle)}")
+    return found
+
+
+def parse_bench(text):
+    """Failures and per-case lines of dc_seq_tb; every case must be there and add up."""
+    failures = count(text, "failures")
+    cases = sections(text, "case", CASE, BENCH_CASES)
     if sum(failed for _, _, failed in cases) != failures:
         raise ResultError(f"case failures add up to {sum(c[2] for c in cases)}, not {failures}")
     return failures, cases
 
 
 def parse_reset(text):
-    """Unknown output bits of dc_seq_reset_tb, after at least one sample."""
-    if count(text, "checked") == 0:
-        raise ResultError("reset test checked nothing")
-    return count(text, "x_outputs")
+    """Unknown output bits of dc_seq_reset_tb; every phase sampled, the counts adding up."""
+    checked = count(text, "checked")
+    x_outputs = count(text, "x_outputs")
+    phases = sections(text, "phase", PHASE, RESET_PHASES)
+    if sum(samples for _, samples, _ in phases) != checked:
+        raise ResultError(f"phase samples add up to {sum(p[1] for p in phases)}, not {checked}")
+    if sum(unknown for _, _, unknown in phases) != x_outputs:
+        raise ResultError(f"phase unknowns add up to {sum(p[2] for p in phases)}, not {x_outputs}")
+    return x_outputs
 
 
 def simulate(root, folder, top, source, design=None, tag=""):

@@ -1,22 +1,6 @@
 // ---------------------------------------------------------------------------
 // dc_seq.sv  gain decode, make-before-break and fast-window sequencer
 // ---------------------------------------------------------------------------
-// Inputs GAIN, TEST and the release of RSTN have no timing to CLK: each is
-// synchronised by two flops. A gain code is accepted when two successive
-// synchronised samples agree; SEL and the fast-window load follow the
-// accepted code. With RSTN low, and after its rise until the first CLK
-// edge, SEL decodes the GAIN pins directly, so it is one-hot with no clock
-// at all. That edge takes the code from the pins, so SEL does not move.
-//
-//   SEL       = dec(code) | (mbb_q ? dec(prev_q) : 0)     from that edge
-//   SEL       = dec(clamp(GAIN))                          in reset
-//   FAST      = (count != 0) & ~test_s & run
-//   HOLD      = TEST (pin, direct)
-//   count     <= FASTCNT on an accepted code change, on the synchronised
-//                reset release and on the synchronised fall of TEST;
-//                else counts down to 0. FASTCNT = 0: slow only.
-// Codes 25..31 clamp to 24. Stage split: tap1 = min(c,12), tap2 = max(c-12,0).
-
 module dc_seq (
     input  logic        clk,
     input  logic        rstn,
@@ -29,110 +13,160 @@ module dc_seq (
     output logic        hold
 );
 
-    // clamp 25..31 to 24
-    function automatic logic [4:0] clamp24(input logic [4:0] c);
-        clamp24 = (c > 5'd24) ? 5'd24 : c;
+    // ------------------------------------------------------------------
+    // decoders
+    // ------------------------------------------------------------------
+    // One tap per stage for every 5-bit value, so a pin decode caught
+    // between two codes still closes exactly one tap. Codes 25..31 act as 24.
+    function automatic logic [4:0] clamp24(input logic [4:0] code);
+        clamp24 = (code > 5'd24) ? 5'd24 : code;
     endfunction
 
-    // stage 1 one-hot tap: min(c,12)
-    function automatic logic [12:0] dec1(input logic [4:0] c);
-        logic [4:0] t;
-        t    = (c > 5'd12) ? 5'd12 : c;
-        dec1 = 13'd1 << t;
+    function automatic logic [12:0] dec1(input logic [4:0] code);
+        logic [4:0] tap;
+        tap  = (code > 5'd12) ? 5'd12 : code;
+        dec1 = 13'd1 << tap;
     endfunction
 
-    // stage 2 one-hot tap: max(c-12,0)
-    function automatic logic [12:0] dec2(input logic [4:0] c);
-        logic [4:0] t;
-        t    = (c > 5'd12) ? (c - 5'd12) : 5'd0;
-        dec2 = 13'd1 << t;
+    function automatic logic [12:0] dec2(input logic [4:0] code);
+        logic [4:0] tap;
+        tap  = clamp24(code);
+        tap  = (tap > 5'd12) ? tap - 5'd12 : 5'd0;
+        dec2 = 13'd1 << tap;
     endfunction
 
-    // reset release: rst_q[0] hands SEL to the clocked path, rst_q[2] arms
-    // code changes and rst_q[3] starts the fast window. rst_q[0] is not
-    // synchronised: on a late RSTN rise it selects between two equal codes.
-    logic [3:0] rst_q;
+    // ------------------------------------------------------------------
+    // reset release
+    // ------------------------------------------------------------------
+    // RSTN clears every flop but the TEST catcher at once. Its release needs
+    // no timing, because at the release edge every flop but the first
+    // synchroniser stages (rst_q[0], gain_s1, test_s1) has its reset value
+    // at D.
+    logic [2:0] rst_q;
     always_ff @(posedge clk or negedge rstn)
-        if (!rstn) rst_q <= 4'b0000;
-        else       rst_q <= {rst_q[2:0], 1'b1};
-    wire clocked    = rst_q[0];
-    wire armed      = rst_q[2];
-    wire run        = rst_q[3];
-    wire release_ev = rst_q[2] & ~rst_q[3];
+        if (!rstn) rst_q <= 3'b000;
+        else       rst_q <= {rst_q[1:0], 1'b1};
+    wire armed = rst_q[2];
 
-    // gain: two synchroniser flops and one history flop
-    logic [4:0] g_s1, g_s2, g_s3;
+    // ------------------------------------------------------------------
+    // gain synchroniser
+    // ------------------------------------------------------------------
+    logic [4:0] gain_s1, gain_s2, gain_s3;
     always_ff @(posedge clk or negedge rstn)
         if (!rstn) begin
-            g_s1 <= 5'd0;
-            g_s2 <= 5'd0;
-            g_s3 <= 5'd0;
+            gain_s1 <= 5'd0;
+            gain_s2 <= 5'd0;
+            gain_s3 <= 5'd0;
         end else begin
-            g_s1 <= gain;
-            g_s2 <= g_s1;
-            g_s3 <= g_s2;
+            gain_s1 <= gain;
+            gain_s2 <= gain_s1;
+            gain_s3 <= gain_s2;
         end
-    // compare clamped samples, so codes 25..31 agree with 24
-    wire [4:0]  g_new   = clamp24(g_s2);
-    wire        g_agree = (g_new == clamp24(g_s3));
 
-    // test: two synchroniser flops and one history flop
-    logic t_s1, t_s2, t_s3;
+    // Clamped samples are compared, so 25..31 agree with 24. A sample
+    // caught mid-change never agrees with its neighbour.
+    wire [4:0] gain_new   = clamp24(gain_s2);
+    wire       gain_agree = (gain_new == clamp24(gain_s3));
+
+    // ------------------------------------------------------------------
+    // test synchroniser
+    // ------------------------------------------------------------------
+    // TEST sets test_seen at once and the first clock edge with TEST low
+    // clears it, so a pulse shorter than a clock is still seen. test_seen
+    // has no RSTN: its first edge with TEST low defines it.
+    logic test_seen;
+    always_ff @(posedge clk or posedge test)
+        if (test) test_seen <= 1'b1;
+        else      test_seen <= 1'b0;
+
+    logic test_s1, test_s2, test_s3;
     always_ff @(posedge clk or negedge rstn)
         if (!rstn) begin
-            t_s1 <= 1'b0;
-            t_s2 <= 1'b0;
-            t_s3 <= 1'b0;
+            test_s1 <= 1'b0;
+            test_s2 <= 1'b0;
+            test_s3 <= 1'b0;
         end else begin
-            t_s1 <= test;
-            t_s2 <= t_s1;
-            t_s3 <= t_s2;
+            test_s1 <= test_seen;
+            test_s2 <= test_s1;
+            test_s3 <= test_s2;
         end
-    wire test_fall = t_s3 & ~t_s2;
+    wire test_fall = test_s3 & ~test_s2;
 
-    // accepted code, previous code, make-before-break flag
-    // Until the hand-over edge code_q loads the pins that SEL decodes, so
-    // SEL stays where it is at the hand-over. That load is an unsynchronised
-    // sample, and only a GAIN edge inside its aperture can glitch SEL.
-    // code_q has no reset, so it cannot lag rst_q[0] out of a late reset
-    // release. Changes are accepted from the release edge on, when both
-    // compared samples were taken at or after the hand-over.
-    logic [4:0] code_q, prev_q;
-    logic       mbb_q;
-    wire        change = armed & g_agree & (g_new != code_q);
-    always_ff @(posedge clk)
-        if (!clocked) begin
-            code_q <= clamp24(gain);
-            prev_q <= clamp24(gain);
-        end else if (change) begin
-            code_q <= g_new;
-            prev_q <= code_q;
-        end
+    // ------------------------------------------------------------------
+    // accepted code
+    // ------------------------------------------------------------------
+    // The first agreed sample after the release is taken without overlap,
+    // later ones with one clock of overlap. code_q takes nothing else.
+    logic [4:0] code_q;
+    logic       loaded_q, overlap_q;
+    wire        first  = armed & ~loaded_q & gain_agree;
+    wire        change = loaded_q & gain_agree & (gain_new != code_q);
     always_ff @(posedge clk or negedge rstn)
-        if (!rstn) mbb_q <= 1'b0;
-        else       mbb_q <= change;
+        if (!rstn) begin
+            code_q    <= 5'd0;
+            loaded_q  <= 1'b0;
+            overlap_q <= 1'b0;
+        end else begin
+            if (first | change) code_q <= gain_new;
+            loaded_q  <= loaded_q | first;
+            overlap_q <= change;
+        end
 
+    // ------------------------------------------------------------------
     // fast-window counter
-    logic [7:0] count;
-    wire        load = change | release_ev | (run & test_fall);
+    // ------------------------------------------------------------------
+    // TEST high empties the counter, so the window after its fall is
+    // FASTCNT clocks long whether or not one was running. FASTCNT = 0
+    // gives slow mode only.
+    logic [7:0] count_q;
+    wire        load = first | change | (loaded_q & test_fall);
     always_ff @(posedge clk or negedge rstn)
-        if (!rstn)               count <= 8'd0;
-        else if (load)           count <= fastcnt;
-        else if (count != 8'd0)  count <= count - 8'd1;
+        if (!rstn)                 count_q <= 8'd0;
+        else if (load)             count_q <= fastcnt;
+        else if (test_s2)          count_q <= 8'd0;
+        else if (count_q != 8'd0)  count_q <= count_q - 8'd1;
 
-    // outputs
-    wire        in_reset = ~rstn | ~clocked;
-    wire [4:0]  pin_code = clamp24(gain);
-    always_comb begin
-        if (in_reset) begin
-            sel1 = dec1(pin_code);
-            sel2 = dec2(pin_code);
+    // ------------------------------------------------------------------
+    // output registers
+    // ------------------------------------------------------------------
+    // During the overlap the register keeps its own taps, which are the old
+    // code's, beside the new code's.
+    logic [12:0] sel1_q, sel2_q;
+    logic        fast_q, shown_q, handed_q;
+    always_ff @(posedge clk or negedge rstn)
+        if (!rstn) begin
+            sel1_q   <= 13'd0;
+            sel2_q   <= 13'd0;
+            fast_q   <= 1'b0;
+            shown_q  <= 1'b0;
+            handed_q <= 1'b0;
         end else begin
-            sel1 = dec1(code_q) | (mbb_q ? dec1(prev_q) : 13'd0);
-            sel2 = dec2(code_q) | (mbb_q ? dec2(prev_q) : 13'd0);
+            if (loaded_q) begin
+                sel1_q <= dec1(code_q) | (overlap_q ? sel1_q : 13'd0);
+                sel2_q <= dec2(code_q) | (overlap_q ? sel2_q : 13'd0);
+            end
+            fast_q   <= loaded_q & (count_q != 8'd0) & ~test_s2;
+            shown_q  <= loaded_q;
+            handed_q <= shown_q;
         end
-    end
-    assign fast = rstn & run & (count != 8'd0) & ~t_s2;
+
+    // ------------------------------------------------------------------
+    // outputs
+    // ------------------------------------------------------------------
+    // In reset, and until the registers hold a code, SEL decodes the pins
+    // so that it is one-hot with no clock. The pin decode stays one clock
+    // beside the first registered taps, so the hand-over is made before it
+    // is broken. RSTN gates the registers at the outputs as well, so that
+    // the reset decode does not wait for a reset edge. Out of reset pin_on
+    // holds the gate after the pin decode, so a change on the pins cannot
+    // reach SEL; the testbench checks this with unknown pins.
+    (* keep *) wire [12:0] pin_sel1 = dec1(gain);
+    (* keep *) wire [12:0] pin_sel2 = dec2(gain);
+    (* keep *) wire        pin_on   = ~rstn | ~handed_q;
+
+    assign sel1 = (sel1_q & {13{rstn}}) | (pin_sel1 & {13{pin_on}});
+    assign sel2 = (sel2_q & {13{rstn}}) | (pin_sel2 & {13{pin_on}});
+    assign fast = fast_q & rstn;
     assign hold = test;
 
 endmodule

@@ -68,6 +68,8 @@ def decode(code, test, fastcnt):
         high = sum(levels[f"SEL{stage}_{i}"] for i in range(13))
         if high != 1:
             sys.exit(f"seq_ties: SEL{stage} has {high} taps closed in reset at code {code}")
+    if levels["FAST"] != 0 or levels["HOLD"] != test:
+        sys.exit(f"seq_ties: FAST {levels['FAST']} and HOLD {levels['HOLD']} in reset with TEST {test}")
     return levels
 
 
