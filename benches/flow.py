@@ -15,8 +15,9 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import logic  # noqa: E402
+from meas.netlist import NetlistError, liberty_cells, output_cones  # noqa: E402
 from meas.flowreport import (FlowReportError, checked_violations,  # noqa: E402
-                             read_slacks, router_violations)
+                             klayout_violations, read_slacks, read_text, router_violations)
 
 FLOW = ROOT / "flow" / "run.sh"
 STAGE = pathlib.Path("ihp-sg13g2") / "dc_seq" / "base"
@@ -49,6 +50,47 @@ def cell_count(folder):
         return None
 
 
+def expected_cones():
+    """Output ports: their registers, and the input ports that may reach them.
+
+    SEL and FAST come straight from their own registers. Besides its
+    register, each SEL bit sees only handed_q, RSTN and the GAIN pins of the
+    reset decode, and HOLD sees only TEST.
+    """
+    gain = {f"gain[{bit}]" for bit in range(5)}
+    cones = {"fast": ({"fast_q"}, {"rstn"}), "hold": (set(), {"test"})}
+    for stage in (1, 2):
+        for tap in range(13):
+            cones[f"sel{stage}[{tap}]"] = ({f"sel{stage}_q[{tap}]", "handed_q"}, gain | {"rstn"})
+    return cones
+
+
+def registered_outputs(folder):
+    """Fan-in of every output port of the routed netlist, against expected_cones."""
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise FlowReportError("PDK_ROOT is not set")
+    liberty = (pathlib.Path(kit) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
+               / "sg13g2_stdcell_typ_1p20V_25C.lib")
+    try:
+        cells = liberty_cells(read_text(liberty))
+        cones = output_cones(read_text(folder / "results" / STAGE / "6_final.v"), cells)
+    except NetlistError as error:
+        raise FlowReportError(f"routed netlist: {error}") from None
+    expected = expected_cones()
+    if set(cones) != set(expected):
+        raise FlowReportError(f"routed netlist: outputs {sorted(cones)}, want {sorted(expected)}")
+    wrong = []
+    for port, (registers, allowed) in sorted(expected.items()):
+        cone = cones[port]
+        if cone.registers != registers or not cone.inputs <= allowed \
+                or not cone.inputs & ({"rstn", "test"} & allowed):
+            wrong.append(f"{port} from {sorted(cone.registers)} and {sorted(cone.inputs)}")
+    if wrong:
+        raise FlowReportError("routed netlist: outputs not straight from their registers: "
+                              + "; ".join(wrong))
+
+
 def routed_logic(folder):
     """The sequencer's testbench and reset test on the routed netlist, zero delay."""
     kit = os.environ.get("PDK_ROOT")
@@ -67,6 +109,15 @@ def routed_logic(folder):
     return failures, x_outputs
 
 
+def deck_violations(folder):
+    """The kit's KLayout deck on the final GDS, as the platform's make drc ran it."""
+    deck = read_text(folder / "klayout_deck.txt").strip()
+    if not deck:
+        raise FlowReportError("the platform names no KLayout deck")
+    reports = folder / "reports" / STAGE
+    return klayout_violations(reports / "6_drc.lyrdb", reports / "6_drc_count.rpt", deck)
+
+
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -78,20 +129,31 @@ def main():
         routed = router_violations(folder / "reports" / STAGE / "5_route_drc.rpt",
                                    folder / "logs" / STAGE / "5_2_route.json")
         final = checked_violations(folder / "drc_final.rpt")
-        slacks = {corner: read_slacks(folder / f"slack_{corner}.rpt", corner)
+        deck, chip_level = deck_violations(folder)
+        timing = {corner: read_slacks(folder / f"slack_{corner}.rpt", corner)
                   for corner in ("slow", "fast")}
+        registered_outputs(folder)
         gate_failures, gate_x_outputs = routed_logic(folder)
     except FlowReportError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
+    # The deck's density rules judge a whole chip after its fill, so they
+    # are listed but not counted for the block.
     sys.stderr.write(f"flow: {cell_count(folder)} cells without fill, {seconds:.0f} s, "
-                     f"{routed} violations after routing, {final} in the final check\n")
-    print(f"drc_violations = {max(routed, final)}")
+                     f"{routed} violations after routing, {final} in the final check, "
+                     f"{deck} from the kit's KLayout deck\n")
+    print(f"chip-level density rules not met on the bare block, not counted: "
+          f"{', '.join(f'{rule} ({n})' for rule, n in sorted(chip_level.items())) or 'none'}")
     for corner in ("slow", "fast"):
-        setup, hold = slacks[corner]
-        print(f"setup_slack_{corner}_ns = {setup:.4f}")
-        print(f"hold_slack_{corner}_ns = {hold:.4f}")
+        result = timing[corner]
+        print(f"liberty {corner}: {', '.join(result.libraries)}")
+        print(f"worst hold path {corner}: {result.hold_from} to {result.hold_to}, "
+              f"slack {result.hold:.4f} ns")
+    print(f"drc_violations = {max(routed, final) + deck}")
+    for corner in ("slow", "fast"):
+        print(f"setup_slack_{corner}_ns = {timing[corner].setup:.4f}")
+        print(f"hold_slack_{corner}_ns = {timing[corner].hold:.4f}")
     print(f"gate_failures = {gate_failures}")
     print(f"gate_x_outputs = {gate_x_outputs}")
     return 0

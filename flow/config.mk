@@ -19,7 +19,11 @@ export OR_SEED   = 7
 export CORNERS           = slow fast
 export SLOW_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
-export HOLD_SLACK_MARGIN = 0.2
+export HOLD_SLACK_MARGIN = 0.4
+
+# timing repair
+export PRE_CTS_TCL          = $(FLOW_DIR)/repair.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/repair.tcl
 
 # floorplan
 # The power ring sits 4.5 um outside the core and is 16.5 um wide, so the core
@@ -38,5 +42,6 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # fill
-# Decap cells break rule M1.b, so only plain fillers are placed.
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+# Decaps go in with the fillers after routing. The router's check of the
+# final database and the kit's KLayout deck both pass with them.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_decap_4 sg13g2_decap_8

@@ -20,7 +20,7 @@ done
 
 # fresh run folder
 rm -rf "$run_dir"/logs "$run_dir"/objects "$run_dir"/reports "$run_dir"/results \
-       "$run_dir"/slack_*.rpt "$run_dir"/drc_final.rpt
+       "$run_dir"/slack_*.rpt "$run_dir"/drc_final.rpt "$run_dir"/klayout_deck.txt
 cd "$run_dir"
 
 # yosys-abc hangs when TMPDIR is long
@@ -30,9 +30,11 @@ setting() {
     "${orfs[@]}" -s "print-$1" | sed -n "s/^$1: //p"
 }
 
-# synthesis to final report
+# synthesis to final report, then the kit's KLayout deck on the final GDS
 "${orfs[@]}" finish
+"${orfs[@]}" drc
 results=$(setting RESULTS_DIR)
+setting KLAYOUT_DRC_FILE > "$run_dir/klayout_deck.txt"
 
 # final design-rule check
 FLOW_RESULTS=$results FLOW_DRC_REPORT="$run_dir/drc_final.rpt" \

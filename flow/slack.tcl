@@ -25,8 +25,16 @@ read_spef $results/6_final.spef
 
 # reports
 puts "liberty corner: $::env(FLOW_CORNER)"
+foreach liberty $::env(FLOW_LIBERTY) {
+    puts "liberty file: $liberty"
+}
+foreach library [get_libs *] {
+    puts "liberty library: [get_name $library]"
+}
 report_parasitic_annotation -report_unannotated
 check_setup -verbose
+puts "paths from asynchronous inputs:"
+report_checks -from [get_ports {gain[*] test rstn}] -path_delay min_max -digits 4
 report_checks -path_delay max -group_path_count 3 -fields {slew cap} -digits 4
 report_checks -path_delay min -group_path_count 3 -fields {slew cap} -digits 4
 report_worst_slack -max -digits 4

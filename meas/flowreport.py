@@ -5,6 +5,8 @@ import json
 import math
 import os
 import re
+import xml.etree.ElementTree as ElementTree
+from collections import Counter, namedtuple
 
 
 class FlowReportError(Exception):
@@ -14,7 +16,13 @@ class FlowReportError(Exception):
 WORST = re.compile(r"^worst slack (max|min) (\S+)\s*$")
 PATH_TYPE = re.compile(r"^Path Type: (max|min)\s*$")
 PATH_SLACK = re.compile(r"^\s*(\S+)\s+slack \((MET|VIOLATED)\)\s*$")
+STARTPOINT = re.compile(r"^Startpoint: (\S+)")
+ENDPOINT = re.compile(r"^Endpoint: (\S+)")
 CORNER = re.compile(r"^liberty corner: (\S+)\s*$")
+LIBERTY_FILE = re.compile(r"^liberty file: (\S+)\s*$")
+LIBERTY_LIBRARY = re.compile(r"^liberty library: (\S+)\s*$")
+ASYNC_MARK = "paths from asynchronous inputs:"
+NO_PATHS = "No paths found."
 UNANNOTATED = re.compile(r"^Found (\d+) unannotated drivers\.\s*$")
 PARTIAL = re.compile(r"^Found (\d+) partially unannotated drivers\.\s*$")
 VIOLATION = re.compile(r"^violation type: \S")
@@ -23,6 +31,15 @@ FAILURE = re.compile(r"^(\[ERROR|Error:|Warning: There)")
 # Clock-tree dummy loads drive no net, so they are the only drivers that a
 # complete SPEF leaves without parasitics.
 FLOATING_DRIVER = re.compile(r"^clkload\d+/\S+$")
+
+# the kit's standard-cell Liberty of each corner (the platform's SLOW_LIB_FILES
+# and FAST_LIB_FILES)
+CORNER_LIBRARY = {
+    "slow": "sg13g2_stdcell_slow_1p08V_125C",
+    "fast": "sg13g2_stdcell_fast_1p32V_m40C",
+}
+
+Timing = namedtuple("Timing", "setup hold hold_from hold_to libraries")
 
 
 def number(text, where):
@@ -45,15 +62,31 @@ def read_text(path):
 # ---------------------------------------------------------------------------
 # slack
 # ---------------------------------------------------------------------------
-def worst_slacks(text, corner, where="slack report"):
-    """Worst setup and hold slack (ns) of one corner's report."""
+def check_libraries(files, libraries, corner, where):
+    """The corner's own standard-cell Liberty, and nothing else, was read."""
+    expected = CORNER_LIBRARY.get(corner)
+    if expected is None:
+        raise FlowReportError(f"{where}: no Liberty known for corner {corner}")
+    if not files or not libraries:
+        raise FlowReportError(f"{where}: no Liberty file or library listed")
+    names = [os.path.basename(path) for path in files]
+    if names != [expected + ".lib"]:
+        raise FlowReportError(f"{where}: Liberty files {names}, want {expected}.lib")
+    if libraries != [expected]:
+        raise FlowReportError(f"{where}: libraries {libraries}, want {expected}")
+
+
+def read_timing(text, corner, where="slack report"):
+    """Worst setup and hold slack (ns) of one corner's report, and the worst hold path."""
     found_corner = None
+    files, libraries = [], []
     unannotated = partial = None
     floating = []
     worst = {"max": [], "min": []}
     paths = {"max": [], "min": []}
-    path_type = None
+    path_type = start = end = None
     listing = False
+    async_state = None            # None, "waiting", "clean"
 
     for line in text.splitlines():
         if FAILURE.match(line):
@@ -64,6 +97,26 @@ def worst_slacks(text, corner, where="slack report"):
             if found_corner is not None:
                 raise FlowReportError(f"{where}: two corner lines")
             found_corner = match.group(1)
+            continue
+        match = LIBERTY_FILE.match(line)
+        if match:
+            files.append(match.group(1))
+            continue
+        match = LIBERTY_LIBRARY.match(line)
+        if match:
+            libraries.append(match.group(1))
+            continue
+
+        if line.strip() == ASYNC_MARK:
+            if async_state is not None:
+                raise FlowReportError(f"{where}: two asynchronous-input sections")
+            async_state = "waiting"
+            continue
+        if async_state == "waiting" and line.strip():
+            if line.strip() != NO_PATHS:
+                raise FlowReportError(f"{where}: a timed path from an asynchronous input: "
+                                      f"'{line.strip()}'")
+            async_state = "clean"
             continue
 
         match = UNANNOTATED.match(line)
@@ -80,21 +133,29 @@ def worst_slacks(text, corner, where="slack report"):
             floating.append(line.strip())
             continue
 
+        match = STARTPOINT.match(line)
+        if match:
+            start, end, path_type = match.group(1), None, None
+            continue
+        match = ENDPOINT.match(line)
+        if match:
+            end = match.group(1)
+            continue
         match = PATH_TYPE.match(line)
         if match:
             path_type = match.group(1)
             continue
         match = PATH_SLACK.match(line)
         if match:
-            if path_type is None:
+            if path_type is None or start is None or end is None:
                 raise FlowReportError(f"{where}: slack line outside a path")
             value = number(match.group(1), where)
             if (match.group(2) == "VIOLATED") != (value < 0):
                 raise FlowReportError(f"{where}: '{line.strip()}' contradicts itself")
-            paths[path_type].append(value)
-            path_type = None
+            paths[path_type].append((value, start, end))
+            path_type = start = end = None
             continue
-        if "slack" in line and not line.lstrip().startswith(("Startpoint", "Endpoint")):
+        if "slack" in line:
             match = WORST.match(line)
             if not match:
                 raise FlowReportError(f"{where}: unparsed line '{line.strip()}'")
@@ -102,6 +163,9 @@ def worst_slacks(text, corner, where="slack report"):
 
     if found_corner != corner:
         raise FlowReportError(f"{where}: corner {found_corner}, expected {corner}")
+    check_libraries(files, libraries, corner, where)
+    if async_state != "clean":
+        raise FlowReportError(f"{where}: no report of the asynchronous inputs' paths")
     if unannotated is None or partial is None:
         raise FlowReportError(f"{where}: no parasitic annotation report")
     floating = [name for name in floating if name]
@@ -111,11 +175,19 @@ def worst_slacks(text, corner, where="slack report"):
     for kind in ("max", "min"):
         if not worst[kind]:
             raise FlowReportError(f"{where}: no worst {kind} slack")
-    return (min(worst["max"] + paths["max"]), min(worst["min"] + paths["min"]))
+        if not paths[kind]:
+            raise FlowReportError(f"{where}: no {kind} path listed")
+
+    hold_path = min(paths["min"])
+    if abs(hold_path[0] - min(worst["min"])) > 1e-4:
+        raise FlowReportError(f"{where}: worst hold slack {min(worst['min'])} is on no "
+                              f"listed path (best listed {hold_path[0]})")
+    setup = min(worst["max"] + [value for value, _, _ in paths["max"]])
+    return Timing(setup, hold_path[0], hold_path[1], hold_path[2], libraries)
 
 
 def read_slacks(path, corner):
-    return worst_slacks(read_text(path), corner, where=path)
+    return read_timing(read_text(path), corner, where=path)
 
 
 # ---------------------------------------------------------------------------
@@ -149,3 +221,68 @@ def router_violations(report_path, metrics_path):
 
 def checked_violations(report_path):
     return count_violations(read_text(report_path), where=report_path)
+
+
+# ---------------------------------------------------------------------------
+# KLayout deck
+# ---------------------------------------------------------------------------
+DENSITY_SWITCH = re.compile(r"^if \$densityRules\s*$")
+RULE_OUTPUT = re.compile(r"\.output\(\s*\"([^\"]+)\"")
+
+
+def density_rules(deck_path):
+    """Rules that the deck runs only under its densityRules switch (chip-level density)."""
+    rules, inside = set(), False
+    for line in read_text(deck_path).splitlines():
+        if DENSITY_SWITCH.match(line):
+            inside = True
+            continue
+        if inside and line.rstrip() == "end":
+            inside = False
+            continue
+        if inside:
+            rules.update(RULE_OUTPUT.findall(line))
+    if inside or not rules:
+        raise FlowReportError(f"{deck_path}: no closed densityRules section")
+    return rules
+
+
+def klayout_violations(lyrdb_path, count_path, deck_path):
+    """Items of the kit's deck on the final GDS: (counted, chip-level density items).
+
+    The report must come from the given deck, its items must name its own
+    categories, and the count that the flow wrote beside it must agree. Rules
+    under the deck's densityRules switch are returned apart, by rule.
+    """
+    text = read_text(lyrdb_path)
+    try:
+        root = ElementTree.fromstring(text)
+    except ElementTree.ParseError as error:
+        raise FlowReportError(f"{lyrdb_path}: not a report database ({error})") from None
+    generator = root.findtext("generator") or ""
+    if root.tag != "report-database" or root.find("categories") is None \
+            or root.find("items") is None:
+        raise FlowReportError(f"{lyrdb_path}: not a KLayout report database")
+    if os.path.basename(deck_path) not in generator:
+        raise FlowReportError(f"{lyrdb_path}: made by '{generator}', not by {deck_path}")
+
+    known = {name.text for name in root.iter("name")}
+    items = Counter()
+    values = 0
+    for item in root.find("items"):
+        category = (item.findtext("category") or "").strip("'")
+        if category not in known:
+            raise FlowReportError(f"{lyrdb_path}: item of unknown category '{category}'")
+        items[category] += 1
+        values += len(item.findall("values/value"))
+
+    counted_text = read_text(count_path).strip()
+    if not re.fullmatch(r"\d+", counted_text):
+        raise FlowReportError(f"{count_path}: '{counted_text}' is not a count")
+    if int(counted_text) != values:
+        raise FlowReportError(f"{count_path}: {counted_text} violations, the report lists {values}")
+
+    density = density_rules(deck_path)
+    chip_level = {rule: n for rule, n in items.items() if rule in density}
+    counted = sum(n for rule, n in items.items() if rule not in density)
+    return counted, chip_level
