@@ -11,6 +11,10 @@
 * rise and the output stage pulls both outputs down: no all-high latch.
 * All currents from the IB diode (10 uA in): tail 160 uA, cascode branches
 * 2 x 40 uA, CMFB 120 uA, bias 20 uA, output stages 2 x 600 uA.
+* The long rppd resistors are listed in the series segments that the layout
+* draws. Each segment adds the model's end resistance (about 70 Ohm), so the
+* segments are shorter than an equal share of the single resistor's length
+* and keep its value, within 0.1 % at every corner from -40 to 85 C.
 
 .subckt pga_opamp VDD VSS INP INN OUTP OUTN VCM IB
 
@@ -19,14 +23,22 @@
 xmp0 IB IB VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * gm/ID 10, L 0.5: 10 uA into the NMOS reference
 xmpb1 vbnc IB VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* rppd 20k: NMOS cascode gate 0.2 V above vbn
-xrb1 vbnc vbn VSS rppd w=1u l=77.5u b=0
+* rppd 20k, as 77.5 um in one: NMOS cascode gate 0.2 V above vbn
+xrb1_1 vbnc   rb1_1  VSS rppd w=1u l=19.17u b=0
+xrb1_2 rb1_1  rb1_2  VSS rppd w=1u l=19.17u b=0
+xrb1_3 rb1_2  rb1_3  VSS rppd w=1u l=19.17u b=0
+xrb1_4 rb1_3  vbn    VSS rppd w=1u l=19.17u b=0
 * gm/ID 13, L 0.5: NMOS reference diode, low Vdsat
 xmnb0 vbn vbn VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * gm/ID 10, L 0.5: PMOS cascode reference diode
 xmpb2 pbx pbx VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* rppd 30k: PMOS cascode gate 0.3 V below pbx
-xrb2 pbx pbc VSS rppd w=1u l=116.5u b=0
+* rppd 30k, as 116.5 um in one: PMOS cascode gate 0.3 V below pbx
+xrb2_1 pbx    rb2_1  VSS rppd w=1u l=19.19u b=0
+xrb2_2 rb2_1  rb2_2  VSS rppd w=1u l=19.19u b=0
+xrb2_3 rb2_2  rb2_3  VSS rppd w=1u l=19.19u b=0
+xrb2_4 rb2_3  rb2_4  VSS rppd w=1u l=19.19u b=0
+xrb2_5 rb2_4  rb2_5  VSS rppd w=1u l=19.19u b=0
+xrb2_6 rb2_5  pbc    VSS rppd w=1u l=19.19u b=0
 * gm/ID 13, L 0.5: 10 uA sink of the PMOS cascode reference
 xmnb2 pbc vbn VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -74,9 +86,23 @@ xcfp OUTP INN cap_cmim w=8.1u l=8.1u
 xcfn OUTN INP cap_cmim w=8.1u l=8.1u
 
 * CMFB
-* rppd 40k: output CM sense
-xrsp OUTP sns VSS rppd w=1u l=155.4u b=0
-xrsn OUTN sns VSS rppd w=1u l=155.4u b=0
+* rppd 40k, as 155.4 um in one: output CM sense
+xrsp_1 OUTP   rsp_1  VSS rppd w=1u l=19.185u b=0
+xrsp_2 rsp_1  rsp_2  VSS rppd w=1u l=19.185u b=0
+xrsp_3 rsp_2  rsp_3  VSS rppd w=1u l=19.185u b=0
+xrsp_4 rsp_3  rsp_4  VSS rppd w=1u l=19.185u b=0
+xrsp_5 rsp_4  rsp_5  VSS rppd w=1u l=19.185u b=0
+xrsp_6 rsp_5  rsp_6  VSS rppd w=1u l=19.185u b=0
+xrsp_7 rsp_6  rsp_7  VSS rppd w=1u l=19.185u b=0
+xrsp_8 rsp_7  sns    VSS rppd w=1u l=19.185u b=0
+xrsn_1 OUTN   rsn_1  VSS rppd w=1u l=19.185u b=0
+xrsn_2 rsn_1  rsn_2  VSS rppd w=1u l=19.185u b=0
+xrsn_3 rsn_2  rsn_3  VSS rppd w=1u l=19.185u b=0
+xrsn_4 rsn_3  rsn_4  VSS rppd w=1u l=19.185u b=0
+xrsn_5 rsn_4  rsn_5  VSS rppd w=1u l=19.185u b=0
+xrsn_6 rsn_5  rsn_6  VSS rppd w=1u l=19.185u b=0
+xrsn_7 rsn_6  rsn_7  VSS rppd w=1u l=19.185u b=0
+xrsn_8 rsn_7  sns    VSS rppd w=1u l=19.185u b=0
 * cmim sense bypass
 xcsp OUTP sns cap_cmim w=8u l=8u
 xcsn OUTN sns cap_cmim w=8u l=8u

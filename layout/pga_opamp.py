@@ -89,10 +89,10 @@ HEAVY = {"mp2p_a", "mp2p_b", "mp2n_a", "mp2n_b", "mn2p", "mn2n"}
 # at each side, and a lifted one brings its lower end up beside it
 #   name     segment  count  end a   end b
 RES = {
-    "rsp":   (38.645,  4,    "OUTP", "sns"),
-    "rsn":   (38.645,  4,    "OUTN", "sns"),
-    "rb1":   (38.615,  2,    "vbnc", "vbn"),
-    "rb2":   (28.92,   4,    "pbx",  "pbc"),
+    "rsp":   (19.185,  8,    "OUTP", "sns"),
+    "rsn":   (19.185,  8,    "OUTN", "sns"),
+    "rb1":   (19.17,   4,    "vbnc", "vbn"),
+    "rb2":   (19.19,   6,    "pbx",  "pbc"),
     "rcd":   (1.0,     1,    "ctsa", "ctsb"),
     "rzp":   (8.3,     1,    "xp",   "zp"),
     "rzn":   (8.3,     1,    "xn",   "zn"),
@@ -106,8 +106,8 @@ CAP = {
     "ccn":  (16.0,  "zn",   "OUTN",  "down"),
     "cfp":  (8.1,   "OUTP", "INN",   "up"),
     "cfn":  (8.1,   "OUTN", "INP",   "up"),
-    "csp":  (8.0,   "OUTP", "sns",   "up"),
-    "csn":  (8.0,   "OUTN", "sns",   "up"),
+    "csp":  (8.0,   "OUTP", "sns",   "down"),
+    "csn":  (8.0,   "OUTN", "sns",   "down"),
 }
 
 # ---------------------------------------------------------------------------
@@ -142,11 +142,11 @@ ROWS = [
         ("right", None,   "ptap1", "VSS",  False, ["mn2n"]),
     ]),
     ("cmfb", {"INP", "INN"}, [
-        ("left",  None,   None,    None,   False, ["cfp"]),
+        ("left",  None,   None,    None,   False, ["csp", "cfp"]),
         ("core",  "ctsa", "ntap1", "ctsa", False, ["mpcs_a"]),
         ("core",  "ctsb", "ntap1", "ctsb", False, ["mpcr_a", "mpcr_b"]),
         ("core",  "ctsa", "ntap1", "ctsa", False, ["mpcs_b"]),
-        ("right", None,   None,    None,   False, ["~cfn"]),
+        ("right", None,   None,    None,   False, ["~cfn", "~csn"]),
     ]),
     ("ncas", {"vbnc", "xp", "xn", "vcmc", "vcr"}, [
         ("left",  None,   None,    None,   False, ["rzp", "ccp"]),
@@ -161,9 +161,9 @@ ROWS = [
         ("core",  None,   "ptap1", "VSS",  False, ["mnsp_a", "mnsn_a", "mnb0", "mnb2", "mnsn_b", "mnsp_b"]),
     ]),
     ("res", {"OUTP", "OUTN", "sns", "vbnc", "vbn", "ctsa", "ctsb", "pbx", "pbc"}, [
-        ("left",  None,   None,    None,   False, ["csp"]),
-        ("core",  None,   None,    None,   False, ["rsp", "rb1", "rcd", "rb2", "~rsn"]),
-        ("right", None,   None,    None,   False, ["~csn"]),
+        ("left",  None,   None,    None,   False, ["~rsp"]),
+        ("core",  None,   None,    None,   False, ["rb1", "rcd", "rb2"]),
+        ("right", None,   None,    None,   False, ["rsn"]),
     ]),
 ]
 
@@ -178,10 +178,10 @@ CHANNELS = [
     ["VDD", "IB", "pbx", "vbnc"],
     [("ctsa", "ctsb"), ("tp", "tn", "x"), "IB", "VDD"],
     ["pbc", ("xp", "xn", "x"), "ts"],
-    ["VSS", ("fp", "fn", "x"), ("INP", "INN", "x")],
+    [("VSS", 1.0), ("fp", "fn", "x"), ("INP", "INN", "x")],
     ["sns", "VCM", "ctsa", "ctsb", "vcr", "vcmc", "vbnc", ("xp", "xn")],
-    ["VSS", ("fp", "fn"), ("zp", "zn"), "vcd", "vcmc"],
-    ["VSS", ("fp", "fn", "x"), "VSS"],
+    [("VSS", 0.6), ("fp", "fn"), ("zp", "zn"), "vcd", "vcmc"],
+    [("VSS", 0.6), ("fp", "fn", "x"), ("VSS", 0.6)],
     ["vbn", "pbc", "pbx", "vbnc", "ctsa", "ctsb", "sns", ("OUTP", "OUTN")],
 ]
 
@@ -224,16 +224,16 @@ HEAVY_DROP = 0.8
 # spacing
 DEVICE_GAP = 1.0
 GROUP_GAP = 3.2
-CHANNEL_MARGIN = 1.0
+CHANNEL_MARGIN = 0.8
 TRACK = 0.3
 TRACK_SPACE = 0.5
 CROSS_HALF = 0.45
 LANE_START = 1.2
-LANE_SPACE = 0.6
+LANE_SPACE = 0.5
 GUARD_GAP = 1.2
-STRAP_GAP = 1.6
-COLUMN_GAP = 1.6
-RING_GAP = 1.6
+STRAP_GAP = 1.0
+COLUMN_GAP = 1.2
+RING_GAP = 1.2
 SLOT = 0.8
 RES_PITCH = 2.2
 GUARD_SPACE = 0.6
@@ -515,7 +515,7 @@ def cap_macro(name, cells):
         macro.straps.append((bottom_net, side + 1.0, middle, 0.8, METAL5))
         # top plate: TopMetal1 tab down to a via stack clear of the bottom plate
         x = 0.3 * side
-        y = -3.4 if other == "down" else side + 3.4
+        y = -1.7 if other == "down" else side + 1.7
         inner = 1.0 if other == "down" else side - 1.0
         macro.box(TOPMETAL1, x - 0.82, inner, x + 0.82, y + (-0.7 if other == "down" else 0.7), top_net)
         macro.square(TOPVIA1, x, y, 0.42, top_net)
@@ -664,12 +664,21 @@ def draw_group(art, cells, group, left, base):
 # ---------------------------------------------------------------------------
 # Channels and lanes
 # ---------------------------------------------------------------------------
+def track(entry):
+    """Kind, nets and width of one entry of a channel's table."""
+    if isinstance(entry, str):
+        return "shared", (entry,), TRACK_WIDTH.get(entry, TRACK)
+    if isinstance(entry[1], float):
+        return "shared", entry[:1], entry[1]
+    width = max(TRACK_WIDTH.get(net, TRACK) for net in entry[:2])
+    return ("pair" if len(entry) == 2 else "crossed"), entry[:2], width
+
+
 def channel_height(entries):
     widths = []
     for entry in entries:
-        nets = (entry,) if isinstance(entry, str) else entry[:2]
-        width = max(TRACK_WIDTH.get(net, TRACK) for net in nets)
-        widths += [width] * (2 if isinstance(entry, tuple) and len(entry) > 2 else 1)
+        kind, _, width = track(entry)
+        widths += [width] * (2 if kind == "crossed" else 1)
     return sum(widths) + TRACK_SPACE * (len(widths) - 1) + 2 * CHANNEL_MARGIN
 
 
@@ -702,15 +711,14 @@ def route_channel(art, index, top, entries, down, up, lanes, spines, edges, pins
     """Tracks, crossings and drops of one channel; returns its pieces."""
     pieces, y = [], top - CHANNEL_MARGIN
     for entry in entries:
-        if isinstance(entry, str):
-            width = TRACK_WIDTH.get(entry, TRACK)
-            pieces.append(Piece(entry, y - width / 2, "all", width, None))
+        kind, nets, width = track(entry)
+        if kind == "shared":
+            pieces.append(Piece(nets[0], y - width / 2, "all", width, None))
             y -= width + TRACK_SPACE
             continue
-        left, right = entry[:2]
-        width = max(TRACK_WIDTH.get(left, TRACK), TRACK_WIDTH.get(right, TRACK))
+        left, right = nets
         upper = y - width / 2
-        if len(entry) == 2:
+        if kind == "pair":
             pieces += [Piece(left, upper, "left", width, None), Piece(right, upper, "right", width, None)]
             y -= width + TRACK_SPACE
             continue
@@ -816,12 +824,17 @@ def draw_spines(art, spines, lanes):
 
 def strap_links(art, straps, lanes, spines):
     """Output drains and plates straight to their strap."""
+    done = []
     for net, x, y, half, layer in straps:
         side = "left" if x < 0 else "right"
         xs = lanes[(net, side)]
         reach = STRAP_WIDTH / 2
         end = reach + (0.15 if layer == TOPMETAL1 else 0.0)
         art.box(layer, x, y - half, xs + (end if xs > x else -end), y + half, net)
+        if any(abs(y - other) < half + size + 0.5 and (layer, side) == key for other, size, key in done):
+            # a plate behind another one's tab shares its vias
+            continue
+        done.append((y, half, (layer, side)))
         x0, x1 = xs - reach, xs + reach
         if layer == METAL2:
             art.vias(VIA2, x0, y - half, x1, y + half, net)
