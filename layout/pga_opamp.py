@@ -177,7 +177,7 @@ ROWS = [
 CHANNELS = [
     ["VDD", "IB", "pbx", "vbnc"],
     [("ctsa", "ctsb"), ("tp", "tn", "x"), "IB", "VDD"],
-    ["pbc", ("xp", "xn", "x"), "ts"],
+    ["pbc", ("xp", "xn", "x"), "ts", ("OUTP", "OUTN")],
     [("VSS", 1.0), ("fp", "fn", "x"), ("INP", "INN", "x")],
     ["sns", "VCM", "ctsa", "ctsb", "vcr", "vcmc", "vbnc", ("xp", "xn")],
     [("VSS", 0.6), ("fp", "fn"), ("zp", "zn"), "vcd", "vcmc"],
@@ -210,8 +210,8 @@ PINS = [
     ("INP",  "left",    3,       None),
     ("INN",  "right",   3,       None),
     ("VCM",  "left",    4,       None),
-    ("OUTP", "left",    7,       None),
-    ("OUTN", "right",   7,       None),
+    ("OUTP", "left",    2,       None),
+    ("OUTN", "right",   2,       None),
 ]
 
 # widths for about 1 mA/um or less
@@ -622,11 +622,11 @@ class Group:
             self.reach = [low - lift, high + lift]
 
 
-def layout_row(groups):
-    """x of each group's left edge: core centred, columns outside the lanes."""
+def core_width(groups):
     core = [group for group in groups if group.place == "core"]
-    total = sum(group.outer for group in core) + GROUP_GAP * (len(core) - 1)
-    return total
+    if len(groups) - len(core) > len({group.place for group in groups} - {"core"}):
+        sys.exit("pga_opamp.py: a row has more than one group in a column")
+    return sum(group.outer for group in core) + GROUP_GAP * (len(core) - 1)
 
 
 def draw_group(art, cells, group, left, base):
@@ -924,7 +924,7 @@ def build(devices_gds, show):
     rows = [(name, upward, [Group(spec, cells) for spec in specs]) for name, upward, specs in ROWS]
 
     # across: core, lanes, guard stripe, strap, column, ring
-    core_half = max(layout_row(groups) for _, _, groups in rows) / 2
+    core_half = max(core_width(groups) for _, _, groups in rows) / 2
     places, lanes_end = lane_places(core_half)
     guard_x = lanes_end + GUARD_GAP
     strap_x = guard_x + 1.0 + STRAP_GAP + STRAP_WIDTH / 2
@@ -961,8 +961,7 @@ def build(devices_gds, show):
     # rows
     row_ports, straps = [], []
     for (name, upward, groups), base in zip(rows, bases):
-        core = [group for group in groups if group.place == "core"]
-        x = -(sum(group.outer for group in core) + GROUP_GAP * (len(core) - 1)) / 2
+        x = -core_width(groups) / 2
         found = []
         for group in groups:
             if group.place == "core":
