@@ -118,7 +118,7 @@ CAP = {
 # lanes, left for OUTP and right for OUTN, next to their output straps. A
 # number in a list is an empty gap, a leading "~" mirrors a resistor or
 # capacitor. Ports of the nets listed with a row leave it upwards, all
-# others downwards.
+# others downwards, unless the device's own end fixes the side.
 
 #   row     nets that leave upwards
 #           groups: place, well, tap, tap net, guard ring, devices
@@ -168,7 +168,8 @@ ROWS = [
 ]
 
 # Metal4 tracks of the channel above each row, from the top. A name is a
-# shared net, centred on the axis. A pair puts its first net left of the
+# shared net, centred on the axis, and a name with a number one of that
+# width. A pair puts its first net left of the
 # axis and its second right of it, at one height. A crossed pair ("x")
 # swaps its two heights on the axis, so each net runs half its length on
 # each: it serves the nets of a common-centroid group, which have ports on
