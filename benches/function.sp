@@ -26,13 +26,13 @@ rln   OUTN  LDC 2k
 clp   OUTP  0   100f
 cln   OUTN  0   100f
 
-* logic pins: codes 0 6 12 18 24, 14 us apart, FASTCNT 60
+* logic pins: codes 0 6 12 18 24, 12 us apart, FASTCNT 60
 vclk  CLK   0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)
 vrstn RSTN  0 pwl(0 0 0.2u 0 0.2001u {vdd})
-vg4   GAIN4 0 pwl(0 0 42510.0n 0 42510.1n {vdd})
-vg3   GAIN3 0 pwl(0 0 28510.0n 0 28510.1n {vdd} 42510.0n {vdd} 42510.1n 0 56510.0n 0 56510.1n {vdd})
-vg2   GAIN2 0 pwl(0 0 14510.0n 0 14510.1n {vdd} 42510.0n {vdd} 42510.1n 0)
-vg1   GAIN1 0 pwl(0 0 14510.0n 0 14510.1n {vdd} 28510.0n {vdd} 28510.1n 0 42510.0n 0 42510.1n {vdd} 56510.0n {vdd} 56510.1n 0)
+vg4   GAIN4 0 pwl(0 0 36510.0n 0 36510.1n {vdd})
+vg3   GAIN3 0 pwl(0 0 24510.0n 0 24510.1n {vdd} 36510.0n {vdd} 36510.1n 0 48510.0n 0 48510.1n {vdd})
+vg2   GAIN2 0 pwl(0 0 12510.0n 0 12510.1n {vdd} 36510.0n {vdd} 36510.1n 0)
+vg1   GAIN1 0 pwl(0 0 12510.0n 0 12510.1n {vdd} 24510.0n {vdd} 24510.1n 0 36510.0n 0 36510.1n {vdd} 48510.0n {vdd} 48510.1n 0)
 vg0   GAIN0 0 0
 vtest TEST  0 0
 vf7   FASTCNT7 0 0
@@ -59,7 +59,7 @@ xdut  VDD 0 INP INN OUTP OUTN IBIAS VCM
 
 .control
 save v(OUTP) v(OUTN) v(INP) v(INN)
-tran 2n 71u 0 2n
+tran 2n 60.5u 0 2n
 wrdata function.wrdata v(OUTP)-v(OUTN) v(INP)-v(INN)
 .endc
 .end

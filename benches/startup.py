@@ -4,22 +4,18 @@
 # ---------------------------------------------------------------------------
 """VDD ramps from 0 in 10 us with the bias current, RSTN is released 1 us after the
 ramp, FASTCNT = 100. One transient per code, each in its own ngspice run (the
-co-simulated logic serves one analysis per run)."""
+co-simulated logic serves one analysis per run). The run ends 15 us after VDD reaches
+90 %, so one that never settles reads more than the 10 us limit."""
 import os
 import sys
 
-from decks import DUT, LOAD, MeasurementError, cosim, header, logic, run
+from decks import DUT, LOAD, MeasurementError, cosim, header, logic, logic_pins, run
 from meas.post import main as post
 
 
 def deck(code):
-    high = "pwl(0 0 10u {vdd})"
-    pins = ["* logic pins: reset released 1 us after the ramp, FASTCNT 100",
-            "vclk  CLK   0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)",
-            "vrstn RSTN  0 pwl(0 0 11u 0 11.0001u {vdd})"]
-    pins += [f"vg{k}   GAIN{k} 0 " + (high if (code >> k) & 1 else "0") for k in range(4, -1, -1)]
-    pins += ["vtest TEST  0 0"]
-    pins += [f"vf{k}   FASTCNT{k} 0 " + (high if (100 >> k) & 1 else "0") for k in range(7, -1, -1)]
+    pins = logic_pins("reset released 1 us after the ramp, FASTCNT 100", code, 100,
+                      rstn="pwl(0 0 11u 0 11.0001u {vdd})", high="pwl(0 0 10u {vdd})")
     return f"""start-up at code {code}
 {header()}{cosim()}
 
@@ -35,13 +31,12 @@ rsp   CMI   INP 1k
 rsn   CMI   INN 1k
 
 {LOAD}
-{chr(10).join(pins)}
-
+{pins}
 {logic("dc_seq_logic", " vdd={vdd}")}
 {DUT}
 .control
 save v(OUTP) v(OUTN) v(VCM) v(VDD)
-tran 5n 30u 0 5n
+tran 5n 24u 0 5n
 wrdata startup{code}.wrdata v(OUTP)-v(OUTN) (v(OUTP)+v(OUTN))/2-v(VCM) v(VDD)
 .endc
 .end

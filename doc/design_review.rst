@@ -9,7 +9,8 @@ Before design work began, concrete cases were worked through the plan by hand an
 small numeric models. A second reading of the plan against the
 specification added two cases (R2-1, R2-2), and a reading of the first cut's simulation
 records added four more (R3-1 to R3-4), and the sequencer's self-checking bench two
-(R4-1, R4-2). Each finding below gives the failing case,
+(R4-1, R4-2). A reading of the landed work against its netlists, extractions, logs and
+records added R5-1 to R5-21. Each finding below gives the failing case,
 its severity, the fix carried into the design, and the test or run that now covers it.
 
 The table lists every finding.
@@ -186,3 +187,174 @@ The table lists every finding.
      - minor
      - The synchroniser compares clamped samples.
      - Logic bench case ``clamp`` and the random sequence (row ``logic_bench``).
+   * - R5-1
+     - Input-referred noise of the stretch row 36.2 nV/rtHz at tt and 37.9 at slow_cold,
+       against 15: the stage-1 transconductor's constant-current input followers alone gave
+       19.2 nV/rtHz each.
+     - serious (stretch)
+     - NOISE_FIX
+     - NOISE_TEST
+   * - R5-2
+     - The start-up figure measured each output against its own final value, so a PGA whose
+       outputs stayed at a rail read 0 us and passed.
+     - serious
+     - The figure is the time from VDD at 90 % until the output common mode is within 20 mV
+       of VCM and the differential output within 20 mV of zero, staying there; a run that
+       never gets there reads its whole transient, which ends 15 us after VDD reaches 90 %.
+     - Row ``startup`` at codes 0 and 12; ``tests/test_post.py`` cases of a run stuck 0.4 V
+       from VCM, a differential output settled at 30 mV, and a late common mode in both
+       orders.
+   * - R5-3
+     - The model's one compared figure, the gain at 1 MHz and 48 dB, moves by about 0.16 dB
+       for everything except the tap ratios: Gm twice, C0 halved, A0 twice or a flipped
+       loop sign all stayed inside 0.5 dB.
+     - moderate
+     - The model bench also compares the slow and fast high-pass corners at 48 dB, taken 3
+       dB under the passband peak, and the -3 dB bandwidth with the transistors. Known-answer tests run the compiled model with set parameters.
+     - Rows ``model_corner_slow``, ``model_corner_fast`` and ``model_bandwidth`` (each
+       within 10 % at every corner); ``tests/test_model_va.py``: DC gain G/(1+T), an op-amp
+       offset divided by (1+T) in both signs, the corner (1+T)/(4 pi R3 C0) in slow and
+       fast mode, and the 1 MHz gain with finite A0 and with finite GBW. A flipped loop
+       sign, C0 halved and GBW doubled in the model were each caught by these tests.
+   * - R5-4
+     - The model records took the fast-mode corner 3 dB under the 1 MHz gain, which lies on
+       the high-pass skirt, and read 711 kHz at tt where the two-stage cascade's corner is
+       near 1.1 MHz.
+     - minor
+     - Corners and bandwidth are taken from the passband peak, and the model's HD3 stands
+       beside the transistor hd3 bench at each corner.
+     - ``make model-records`` (``doc/model_records.md``); datasheet section 6.
+   * - R5-5
+     - The model fault ``tap_decode_swap`` moves only the transistor side, so no planted
+       circuit fault moved a figure of the model.
+     - moderate
+     - FAULT_FIX
+     - FAULT_TEST
+   * - R5-6
+     - At the first clock edge after RSTN rose, code_q was loaded from the raw GAIN pins
+       with no agreement, and the stage-2 decoder gave no tap for 25 to 31: a change from
+       15 to 16 with 1 ns of skew across that edge put code 24 on SEL with no overlap for
+       four clocks, and code 27 left stage 2 open loop. This replaces the fix of R4-1.
+     - serious
+     - Both decoders give exactly one tap per stage for every value; code_q takes only the
+       first agreeing pair of synchronised samples, and the pin decode stays closed beside
+       the first registered taps for one clock.
+     - Logic bench cases ``handover_skew`` (8 code pairs, edges 1 to 8, three bit orders,
+       four lead times, 1 ns skew, continuous monitor; the earlier RTL failed it 7026
+       times), ``reset_codes`` and ``release_overlap`` (row ``logic_bench``).
+   * - R5-7
+     - SEL and FAST were combinational decodes of multi-bit state, so make-before-break and
+       one closed tap held only in zero-delay simulation (24 to 7 could pass through 31;
+       FAST could glitch on 128 to 127).
+     - serious
+     - SEL1, SEL2 and FAST come from registers of their own; the pin decode serves only the
+       reset and the hand-over.
+     - Logic bench case ``glitch_free``, also on the routed netlist (rows ``logic_bench``,
+       ``logic_routed``); the flow bench checks that each SEL bit's cone holds only its own
+       register and the hand-over terms.
+   * - R5-8
+     - A TEST pulse shorter than one clock froze the loops with no fast window after it,
+       and a TEST pulse inside a running window gave FASTCNT + 1 periods.
+     - moderate
+     - A catcher flop holds any TEST pulse until a clock edge sees it, and TEST high
+       empties the counter, so every fall of TEST is followed by exactly FASTCNT periods.
+     - Logic bench cases ``test_short`` (pulses from 0.2 ns) and ``test_in_window``.
+   * - R5-9
+     - The reset test sampled the outputs only after clock edges and never released reset
+       without a clock.
+     - moderate
+     - A monitor samples every 1 ns and at every output change; phases with no clock at all
+       and with the clock stopped during reset.
+     - Rows ``logic_reset`` and ``logic_routed_reset``; the log parser requires every
+       phase.
+   * - R5-10
+     - ``flow.drc_violations`` counted only the router's own check; the kit's KLayout deck
+       was never run, and the decap cells had been removed for rule M1.b.
+     - serious
+     - DRC_FIX
+     - DRC_TEST
+   * - R5-11
+     - ``slack.tcl`` printed the corner's label, not the Liberty it had loaded.
+     - moderate
+     - The Liberty files and libraries are printed per corner, and the parser requires
+       exactly the corner's own standard-cell library.
+     - Rows ``flow_setup_*`` and ``flow_hold_*``; ``tests/test_flow.py``.
+   * - R5-12
+     - The SDC gave GAIN, TEST and RSTN input delays from CLK, although they are
+       asynchronous.
+     - minor
+     - They are false paths into the first synchroniser stages, the clear pins and the
+       reset-only paths; any other timed path from them fails the report.
+     - Flow bench; ``tests/test_flow.py``.
+   * - R5-13
+     - Hold slack at the fast corner was 0.198 ns against a repair margin of 0.2 ns.
+     - minor
+     - HOLD_SLACK_MARGIN of 0.4 ns, with the repair's buffer budget raised to 60 %; the
+       flow bench names the worst hold path's endpoints.
+     - Rows ``flow_hold_slow`` and ``flow_hold_fast``.
+   * - R5-14
+     - In the op-amp layout the channel router put the two nets of each pair at different
+       heights: OUTN had 307 um of Metal3 and 86 crossings against OUTP's 202 um and 28,
+       and INP coupled 7.46 fF to sns against INN's 2.21 fF.
+     - moderate
+     - A hand-written track table per channel with both nets of a pair at one height and
+       shared nets on the axis; the net-sorting router is gone. OUTP and OUTN now have
+       121.8 um of Metal3 and 11 crossings each, and INP and INN couple 0.50 fF each to
+       sns.
+     - ``signoff run signoff/pga_opamp.toml`` (drc, lvs, pex, ``opamp_pm``); every op-amp
+       row of ``signoff/driftcancel.toml`` on the new extraction.
+   * - R5-15
+     - OUTP and OUTN were 0.3 um wide for 600 uA (about 2 mA/um) with single vias and a 100
+       um detour.
+     - serious
+     - 1.2 um Metal3 straps with 2 x 2 via arrays, joined directly between mp2 and mn2.
+     - DRC and LVS of ``signoff/pga_opamp.toml``. No check in the flow judges current
+       density, so the widths hold by construction.
+   * - R5-16
+     - Only the input pair was common-centroid; the loads, the sinks and the CMFB pair sat
+       up to 49 um apart.
+     - moderate
+     - Common-centroid unit arrays around their references: mplp/mpln and mpcp/mpcn,
+       mncp/mncn, mnsp/mnsn, mpcs/mpcr.
+     - LVS (the units merge into the schematic's devices); row ``output_cm_mismatch``.
+   * - R5-17
+     - The odd-finger pairs mncp/mncn and mpcta/mpctb were mirrored, so their source and
+       drain order differed.
+     - minor
+     - No transistor is mirrored; every pair is translated.
+     - LVS.
+   * - R5-18
+     - Each rppd segment adds about 70 Ohm of end resistance, so the segmented rb1, rb2 and
+       sense resistors read 1.05 to 1.2 % high in the extraction.
+     - minor
+     - The schematic lists the same segments with matching lengths; each total agrees with
+       the single resistor within 0.1 % over temperature.
+     - LVS; ``opamp_pm`` and the op-amp rows.
+   * - R5-19
+     - No guard ring around the input pair or between the output stage and the first stage;
+       IB and VCM pins inside the cell.
+     - minor
+     - A VSS ring around the input pair, VSS guard stripes between the output columns and
+       the first stage, every port on the cell edge; ``make layout`` runs in the
+       environment that ``.ci/run`` builds.
+     - DRC and LVS of ``signoff/pga_opamp.toml`` in CI.
+   * - R5-20
+     - The whole sign-off took 202 CPU-minutes against a budget of 180; the test-mode
+       transient alone took 17.7 minutes per corner.
+     - moderate
+     - The test-mode transient acquires with FASTCNT = 100, freezes at 12 us and reads 0.7
+       and 0.6 us levels (106 to 45.5 us); the function bench's slots are 12 us (71 to 60.5
+       us) and the start-up transient ends at 24 us (30 us before).
+     - CPU-minutes of the CI run stated in the README; rows ``test_mode_gain``,
+       ``function``, ``function_typ`` and ``startup``.
+   * - R5-21
+     - A transient with -3.5 mV per side at the source and code 0, logic acting, stopped at
+       its first time points at tt, after rhigh warnings of voltages beyond vmax on R3s;
+       +3.5 mV ran. d_cosim leaves every SEL low at the operating point, and with no tap
+       closed the virtual grounds had no DC path, so the offset loop alone closed each op-amp
+       with a loop gain near 1e9.
+     - serious
+     - Tap 0 also closes whenever no other SEL is high, so a stage without a selected tap
+       runs at 0 dB and its virtual grounds keep a DC path.
+     - The settle bench runs +10 mV and -10 mV per side as two runs (rows ``settling_fast``
+       and ``settling_fast_negative``).

@@ -62,22 +62,26 @@ tap max(code - 12, 0), so the gain is 2 dB per code in every case.
 ## 5. Sequencer
 
 The sequencer (rtl/dc_seq.sv) takes GAIN, TEST and the release of RSTN through two-flop
-synchronisers, because the pins have no timing to CLK. Its timing is given in the
-following table, in periods of the 20 MHz clock.
+synchronisers, because the pins have no timing to CLK. A code is taken only when two
+synchronised samples agree, and SEL1, SEL2 and FAST leave the sequencer from registers of
+their own, so the taps never pass through a third code on the way. Its timing is given in
+the following table, at 20 MHz. SEL reaches the pins within 2 ns of the clock edge at the
+slow corner.
 
 | Event | Response |
 |---|---|
-| RSTN low, no clock | SEL decodes the GAIN pins directly, one tap per stage, FAST low |
-| first CLK edge after RSTN rises | SEL is taken over by the clocked path from the same pins and does not move |
-| fourth CLK edge after RSTN rises | a fast window of FASTCNT periods starts |
-| GAIN changes | the new code is taken on the fourth edge after the change, once two synchronised samples agree |
-| code taken | old and new taps both closed for exactly one period (make-before-break), then the new tap alone; a fast window of FASTCNT periods starts |
-| TEST rises | HOLD rises at once; FAST falls within two periods |
-| TEST falls | a fast window of FASTCNT periods starts after the synchroniser |
+| RSTN low, with or without a clock | SEL decodes the GAIN pins directly, one tap per stage for every code 0 to 31, FAST low |
+| RSTN rises | the code is taken at the fourth clock edge and the registered taps follow at the fifth; the pin decode stays closed beside them until the sixth edge (250 to 300 ns) |
+| RSTN rises | a fast window of FASTCNT periods starts at the fifth edge (200 to 250 ns) |
+| GAIN changes | the new tap closes 200 to 250 ns after the change and the old tap opens one period later (250 to 300 ns); FAST rises with the new tap |
+| TEST rises | HOLD rises at once, FAST falls 100 to 150 ns later |
+| TEST falls, after a pulse of any length | a fast window of exactly FASTCNT periods starts 200 to 250 ns after the fall |
 
 FASTCNT is read without a synchroniser and must be held static while the clock runs.
-FASTCNT = 0 gives slow mode only. A GAIN change between the rise of RSTN and the first
-CLK edge moves SEL without overlap, because no clock edge can time one there.
+FASTCNT = 0 gives slow mode only. GAIN must be held static for 300 ns after RSTN rises:
+a change inside that time reaches SEL at once through the pin decode, with one tap
+closed at every step but no overlap period. A tester waits 0.3 us after setting GAIN,
+until the old tap has opened.
 
 ## 6. Offset loop and its modes
 
@@ -123,18 +127,21 @@ The tester applies the following sequence. Times are from the testmode bench.
 
 | Step | Pins | Time |
 |---|---|---|
-| 1 | CLK running, RSTN low, GAIN = 24, TEST = 0, FASTCNT = 20 (1 us fast window), input at 0 V differential | |
-| 2 | RSTN high. The fast window runs, then slow mode | at least 30 us before step 3 |
-| 3 | TEST high. HOLD rises at once, FAST is low within two clocks | |
-| 4 | For each code from 24 down to 0: set GAIN, wait 0.2 us, apply level A, then level B | 3 us per code |
+| 1 | CLK running, RSTN low, GAIN = 24, TEST = 0, FASTCNT = 100 (5 us fast window), input at 0 V differential | |
+| 2 | RSTN high. The fast window runs, the fast path glides off, then slow mode | at least 12 us before step 3 |
+| 3 | TEST high. HOLD rises at once, FAST is low within three clocks | 1 us before step 4 |
+| 4 | For each code from 24 down to 0: set GAIN and apply level A, then level B | 1.3 us per code |
 | 5 | TEST low. A fast window starts, and the loops take up the offset again | |
 
 At each code two differential DC levels are applied at the source, +0.15 V / G(code) and
 then -0.15 V / G(code), where G(code) is the gain from the source, so the output moves
-0.15 V either way from its frozen point. Each level is held
-for 1.5 us and the output is averaged over its last 0.5 us. The DC gain is the output
-step divided by the input step, measured at the pins. Each reading is held to these
-limits:
+0.15 V either way from its frozen point. Level A starts with the code and is held for
+0.7 us, level B for 0.6 us, and the output is averaged over the last 0.2 us of each. The
+old tap opens at most 0.3 us after GAIN changes, and the stage settles within 0.2 us
+after that, so the first reading starts 0.5 us after the code is set. The last reading
+of a code ends when the next code is set, at least 0.2 us before its tap closes. The DC gain
+is the output step divided by the input step, measured at the pins. Each reading is held
+to these limits:
 
 | Reading | Limit |
 |---|---|
@@ -146,7 +153,7 @@ leakage moves stage 1's C0 by 2 fC, which is 0.3 dB of test-mode gain at 48 dB. 
 (test_mode_hold) takes the filter alone with its outputs displaced 0.15 V both ways. The
 other (test_mode_hold_stage) takes the filter and the transconductor with C0 holding
 50 mV and the outputs moved 0.15 V apart, together and apart. The whole walk of 25 codes
-takes 75 us. The stage figure stops at its 5 ms transient, so 5 ms there means that the
+takes 32.5 us. The stage figure stops at its 5 ms transient, so 5 ms there means that the
 2 fC were not reached within the run and the hold time is at least 5 ms.
 
 <!-- hold begin -->

@@ -114,6 +114,18 @@ simulations with the kit's models.
   noise at 5 uA enters the loop where the old pair's did. Doubling their current reached
   only 28 nV/rtHz. The stretch row stays unmet and listed.
 
+## Ladder (pga_ladder)
+
+- **Transient stopped at its first tap closure with a negative input offset.** The settle
+  deck at code 0 with -3.5 mV per side at the source stopped at 51 ps at tt ("timestep too
+  small"), after a singular matrix at the R3s string nodes and rhigh warnings of voltages
+  beyond vmax during the operating point; +3.5 mV ran. d_cosim leaves every SEL low at the
+  operating point, and with no tap closed the virtual grounds had no DC path: the offset
+  loop alone closed each op-amp, with a loop gain near 1e9, and Newton's iterations drove
+  the R3s strings far out of range. Tap 0 now also closes whenever no other SEL is high
+  (NOR3, NAND4 and NAND2 gates in each ladder), so a stage with no tap selected runs at
+  0 dB. The same deck then runs with both signs, with no vmax warning.
+
 ## Sequencer (rtl/dc_seq.sv)
 
 - **Tap moved without overlap around the reset release.** The self-checking bench against
