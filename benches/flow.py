@@ -16,8 +16,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import logic  # noqa: E402
 from meas.netlist import NetlistError, liberty_cells, output_cones  # noqa: E402
-from meas.flowreport import (FlowReportError, checked_violations,  # noqa: E402
-                             klayout_violations, read_slacks, read_text, router_violations)
+from meas.flowreport import (FlowReportError, check_density_source,  # noqa: E402
+                             checked_violations, klayout_violations, read_density, read_slacks,
+                             read_text, router_violations)
 
 FLOW = ROOT / "flow" / "run.sh"
 STAGE = pathlib.Path("ihp-sg13g2") / "dc_seq" / "base"
@@ -110,12 +111,19 @@ def routed_logic(folder):
 
 
 def deck_violations(folder):
-    """The kit's KLayout deck on the final GDS, as the platform's make drc ran it."""
+    """The kit's KLayout deck on the filled GDS, as the platform's make drc ran it."""
     deck = read_text(folder / "klayout_deck.txt").strip()
     if not deck:
         raise FlowReportError("the platform names no KLayout deck")
     reports = folder / "reports" / STAGE
     return klayout_violations(reports / "6_drc.lyrdb", reports / "6_drc_count.rpt", deck)
+
+
+def filled_density(folder):
+    """Layer density of the final GDS, the one that the deck checked."""
+    density = read_density(folder / "density.rpt")
+    check_density_source(density, folder / "results" / STAGE / "6_final.gds")
+    return density
 
 
 def main():
@@ -129,7 +137,8 @@ def main():
         routed = router_violations(folder / "reports" / STAGE / "5_route_drc.rpt",
                                    folder / "logs" / STAGE / "5_2_route.json")
         final = checked_violations(folder / "drc_final.rpt")
-        deck, chip_level = deck_violations(folder)
+        deck = deck_violations(folder)
+        density = filled_density(folder)
         timing = {corner: read_slacks(folder / f"slack_{corner}.rpt", corner)
                   for corner in ("slow", "fast")}
         registered_outputs(folder)
@@ -138,19 +147,21 @@ def main():
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
-    # The deck's density rules judge a whole chip after its fill, so they
-    # are listed but not counted for the block.
+    items = sum(deck.values())
     sys.stderr.write(f"flow: {cell_count(folder)} cells without fill, {seconds:.0f} s, "
                      f"{routed} violations after routing, {final} in the final check, "
-                     f"{deck} from the kit's KLayout deck\n")
-    print(f"chip-level density rules not met on the bare block, not counted: "
-          f"{', '.join(f'{rule} ({n})' for rule, n in sorted(chip_level.items())) or 'none'}")
+                     f"{items} from the kit's KLayout deck on the filled GDS\n")
+    print(f"kit's KLayout deck on the filled GDS, every rule counted: {items} items"
+          + "".join(f", {rule} {n}" for rule, n in sorted(deck.items())))
+    print("density after fill, drawn + filler: "
+          + ", ".join(f"{name} {drawn:.2f} + {filler:.2f} = {total:.2f} %"
+                      for name, (drawn, filler, total) in density.layers.items()))
     for corner in ("slow", "fast"):
         result = timing[corner]
         print(f"liberty {corner}: {', '.join(result.libraries)}")
         print(f"worst hold path {corner}: {result.hold_from} to {result.hold_to}, "
               f"slack {result.hold:.4f} ns")
-    print(f"drc_violations = {max(routed, final) + deck}")
+    print(f"drc_violations = {max(routed, final) + items}")
     for corner in ("slow", "fast"):
         print(f"setup_slack_{corner}_ns = {timing[corner].setup:.4f}")
         print(f"hold_slack_{corner}_ns = {timing[corner].hold:.4f}")

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # flowreport.py  slack and violation counts from the flow's reports
 # ---------------------------------------------------------------------------
+import hashlib
 import json
 import math
 import os
@@ -226,34 +227,13 @@ def checked_violations(report_path):
 # ---------------------------------------------------------------------------
 # KLayout deck
 # ---------------------------------------------------------------------------
-DENSITY_SWITCH = re.compile(r"^if \$densityRules\s*$")
-RULE_OUTPUT = re.compile(r"\.output\(\s*\"([^\"]+)\"")
-
-
-def density_rules(deck_path):
-    """Rules that the deck runs only under its densityRules switch (chip-level density)."""
-    rules, inside = set(), False
-    for line in read_text(deck_path).splitlines():
-        if DENSITY_SWITCH.match(line):
-            inside = True
-            continue
-        if inside and line.rstrip() == "end":
-            inside = False
-            continue
-        if inside:
-            rules.update(RULE_OUTPUT.findall(line))
-    if inside or not rules:
-        raise FlowReportError(f"{deck_path}: no closed densityRules section")
-    return rules
-
-
 def klayout_violations(lyrdb_path, count_path, deck_path):
-    """Items of the kit's deck on the final GDS: (counted, chip-level density items).
+    """Items of the kit's deck on the final GDS, by rule, every rule counted.
 
     The report must come from the given deck, its items must name its own
-    categories, and the count that the flow wrote beside it must agree. Rules
-    under the deck's densityRules switch are returned apart, by rule.
+    categories, and the count that the flow wrote beside it must agree.
     """
+    read_text(deck_path)
     text = read_text(lyrdb_path)
     try:
         root = ElementTree.fromstring(text)
@@ -281,8 +261,63 @@ def klayout_violations(lyrdb_path, count_path, deck_path):
         raise FlowReportError(f"{count_path}: '{counted_text}' is not a count")
     if int(counted_text) != values:
         raise FlowReportError(f"{count_path}: {counted_text} violations, the report lists {values}")
+    return items
 
-    density = density_rules(deck_path)
-    chip_level = {rule: n for rule, n in items.items() if rule in density}
-    counted = sum(n for rule, n in items.items() if rule not in density)
-    return counted, chip_level
+
+# ---------------------------------------------------------------------------
+# density after fill
+# ---------------------------------------------------------------------------
+DENSITY_LAYERS = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5",
+                  "TopMetal1", "TopMetal2")
+DENSITY_GDS = re.compile(r"^gds (\S+) sha256 ([0-9a-f]{64})$")
+DENSITY_CELL = re.compile(r"^cell (\S+) extent ([0-9.]+) x ([0-9.]+) um$")
+DENSITY_HEAD = re.compile(r"^layer\s+drawn %\s+filler %\s+total %$")
+DENSITY_ROW = re.compile(r"^(\w+)\s+(\S+)\s+(\S+)\s+(\S+)$")
+
+Density = namedtuple("Density", "gds sha256 cell layers")
+
+# Percent figures carry two decimals, so a union may differ from the sum by
+# rounding alone.
+ROUNDING = 0.02
+
+
+def read_density(path):
+    """Per-layer density of the final GDS: drawn, filler and merged total, in percent."""
+    lines = [line.rstrip() for line in read_text(path).splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise FlowReportError(f"{path}: no density table")
+    gds = DENSITY_GDS.match(lines[0])
+    cell = DENSITY_CELL.match(lines[1])
+    if not gds or not cell or not DENSITY_HEAD.match(lines[2]):
+        raise FlowReportError(f"{path}: unparsed header")
+    layers = {}
+    for line in lines[3:]:
+        match = DENSITY_ROW.match(line)
+        if not match or match.group(1) not in DENSITY_LAYERS:
+            raise FlowReportError(f"{path}: unparsed line '{line}'")
+        name = match.group(1)
+        if name in layers:
+            raise FlowReportError(f"{path}: {name} listed twice")
+        drawn, filler, total = (number(value, path) for value in match.groups()[1:])
+        if not all(0 <= value <= 100 for value in (drawn, filler, total)):
+            raise FlowReportError(f"{path}: {name} density outside 0 to 100 %")
+        if abs(drawn + filler - total) > ROUNDING:
+            raise FlowReportError(f"{path}: {name} filler overlaps drawn shapes "
+                                  f"({drawn} + {filler} against {total} %)")
+        layers[name] = (drawn, filler, total)
+    missing = [name for name in DENSITY_LAYERS if name not in layers]
+    if missing:
+        raise FlowReportError(f"{path}: no density of {', '.join(missing)}")
+    return Density(gds.group(1), gds.group(2), cell.group(1), layers)
+
+
+def check_density_source(density, gds_path):
+    """The density report must describe exactly the GDS on disk."""
+    if not os.path.isfile(gds_path):
+        raise FlowReportError(f"{gds_path}: missing")
+    if density.gds != os.path.basename(gds_path):
+        raise FlowReportError(f"density report of {density.gds}, not of {gds_path}")
+    with open(gds_path, "rb") as handle:
+        digest = hashlib.sha256(handle.read()).hexdigest()
+    if digest != density.sha256:
+        raise FlowReportError(f"{gds_path}: changed since its density was taken")

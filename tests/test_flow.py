@@ -1,17 +1,23 @@
 # ---------------------------------------------------------------------------
 # test_flow.py  flow report parsing and the flow bench's failures
 # ---------------------------------------------------------------------------
+import hashlib
 import importlib.util
+import itertools
 import os
+import subprocess
 
+import gdstk
 import pytest
 
-from meas.flowreport import (FlowReportError, checked_violations, density_rules,
-                             klayout_violations, read_slacks, read_timing, router_violations)
+from meas.flowreport import (FlowReportError, check_density_source, checked_violations,
+                             klayout_violations, read_density, read_slacks, read_timing,
+                             router_violations)
 from meas.netlist import NetlistError, liberty_cells, output_cones
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 BENCH = os.path.join(os.path.dirname(__file__), "..", "benches", "flow.py")
+FLOW = os.path.join(os.path.dirname(__file__), "..", "flow")
 
 SLOW_LIB = "/opt/orfs/flow/platforms/ihp-sg13g2/lib/sg13g2_stdcell_slow_1p08V_125C.lib"
 
@@ -233,29 +239,24 @@ def test_final_check_garbled_or_missing(tmp_path):
 DECK = case("flow_klayout_deck.lydrc")
 
 
-def test_density_rules_of_the_deck():
-    assert density_rules(DECK) == {"M1.j/k", "AFil.g/g1"}
+def test_deck_density_counted():
+    items = klayout_violations(case("flow_klayout_density.lyrdb"),
+                               case("flow_klayout_density_count.rpt"), DECK)
+    assert items == {"M1.j/k": 1, "AFil.g/g1": 1}
 
 
-@pytest.mark.parametrize("name", ["flow_klayout_deck_no_density.lydrc",
-                                  "flow_klayout_deck_unclosed.lydrc", "flow_klayout_none.lydrc"])
-def test_deck_without_density_section_fails(name):
-    with pytest.raises(FlowReportError):
-        density_rules(case(name))
+def test_deck_every_rule_counted():
+    items = klayout_violations(case("flow_klayout_spacing.lyrdb"),
+                               case("flow_klayout_spacing_count.rpt"), DECK)
+    assert items == {"M1.b": 3, "M1.j/k": 1, "AFil.g/g1": 1}
+    assert sum(items.values()) == 5
 
 
-def test_deck_density_only():
-    counted, chip_level = klayout_violations(case("flow_klayout_density.lyrdb"),
-                                             case("flow_klayout_density_count.rpt"), DECK)
-    assert counted == 0
-    assert chip_level == {"M1.j/k": 1, "AFil.g/g1": 1}
-
-
-def test_deck_spacing_counted():
-    counted, chip_level = klayout_violations(case("flow_klayout_spacing.lyrdb"),
-                                             case("flow_klayout_spacing_count.rpt"), DECK)
-    assert counted == 3
-    assert sum(chip_level.values()) == 2
+def test_deck_missing(tmp_path):
+    with pytest.raises(FlowReportError, match="missing"):
+        klayout_violations(case("flow_klayout_density.lyrdb"),
+                           case("flow_klayout_density_count.rpt"),
+                           str(tmp_path / "flow_klayout_deck.lydrc"))
 
 
 @pytest.mark.parametrize("lyrdb, count", [
@@ -272,6 +273,149 @@ def test_deck_spacing_counted():
 def test_deck_report_unusable(lyrdb, count):
     with pytest.raises(FlowReportError):
         klayout_violations(case(lyrdb), case(count), DECK)
+
+
+# density of the filled GDS
+def test_density_report():
+    density = read_density(case("flow_density.rpt"))
+    assert (density.gds, density.cell) == ("6_final.gds", "dc_seq")
+    assert list(density.layers) == ["Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4",
+                                    "Metal5", "TopMetal1", "TopMetal2"]
+    assert density.layers["Activ"] == pytest.approx((19.63, 20.51, 40.14))
+    assert density.layers["Metal2"] == pytest.approx((7.10, 33.94, 41.04))
+    assert density.layers["TopMetal2"] == pytest.approx((16.49, 17.97, 34.46))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Metal3          7.64     35.44    43.09\n", ""),
+    ("Metal3 ", "Metal6 "),
+    ("Metal3          7.64     35.44    43.09\n", "Metal3          7.64     35.44    43.09\n" * 2),
+    ("Metal4          1.48     45.74    47.22", "Metal4          1.48     45.74    46.22"),
+    ("Metal4          1.48     45.74    47.22", "Metal4          1.48     nan    47.22"),
+    ("Metal4          1.48     45.74    47.22", "Metal4          1.48     45.74"),
+    ("Activ          19.63     20.51    40.14", "Activ         119.63    -79.49    40.14"),
+    ("layer        drawn %  filler %  total %", "layer        drawn %  total %"),
+    (" sha256 ", " md5 "),
+    ("cell dc_seq extent", "cell dc_seq"),
+])
+def test_density_report_unusable(tmp_path, old, new):
+    report = text("flow_density.rpt")
+    assert old in report
+    path = tmp_path / "density.rpt"
+    path.write_text(report.replace(old, new))
+    with pytest.raises(FlowReportError):
+        read_density(str(path))
+
+
+def test_density_report_missing(tmp_path):
+    with pytest.raises(FlowReportError, match="missing"):
+        read_density(str(tmp_path / "density.rpt"))
+    (tmp_path / "density.rpt").write_text("")
+    with pytest.raises(FlowReportError):
+        read_density(str(tmp_path / "density.rpt"))
+
+
+def test_density_of_another_gds(tmp_path):
+    gds = tmp_path / "6_final.gds"
+    gds.write_bytes(b"filled")
+    report = text("flow_density.rpt").replace(read_density(case("flow_density.rpt")).sha256,
+                                              hashlib.sha256(b"filled").hexdigest())
+    (tmp_path / "density.rpt").write_text(report)
+    density = read_density(str(tmp_path / "density.rpt"))
+    check_density_source(density, str(gds))
+
+    gds.write_bytes(b"bare")
+    with pytest.raises(FlowReportError, match="changed"):
+        check_density_source(density, str(gds))
+    other = tmp_path / "6_1_merged.gds"
+    other.write_bytes(b"filled")
+    with pytest.raises(FlowReportError):
+        check_density_source(density, str(other))
+    with pytest.raises(FlowReportError, match="missing"):
+        check_density_source(density, str(tmp_path / "absent" / "6_final.gds"))
+
+
+# fill and density scripts in KLayout
+def klayout(script, gds, **values):
+    command = ["klayout", "-e", "-zz", "-r", os.path.join(FLOW, script)]
+    for name, value in values.items():
+        command += ["-rd", f"{name}={value}"]
+    return subprocess.run(command + ([str(gds)] if gds else []), capture_output=True, text=True,
+                          timeout=300)
+
+
+def block(path):
+    """A 60 x 60 um block: one Metal2 wire, one TopMetal1 strip, an Activ island."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell("block")
+    cell.add(gdstk.rectangle((0, 0), (60, 60), layer=189, datatype=4))
+    cell.add(gdstk.rectangle((10, 0), (10.2, 60), layer=10))
+    cell.add(gdstk.rectangle((0, 50), (60, 56), layer=126))
+    cell.add(gdstk.rectangle((30, 30), (31, 31), layer=1))
+    library.write_gds(str(path))
+
+
+def filler(path, layer):
+    library = gdstk.read_gds(str(path))
+    (top,) = library.top_level()
+    return top, [polygon.bounding_box() for polygon in top.get_polygons(layer=layer, datatype=22)]
+
+
+def test_density_script(tmp_path):
+    gds = tmp_path / "block.gds"
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell("block")
+    cell.add(gdstk.rectangle((0, 0), (100, 100), layer=189, datatype=4))
+    cell.add(gdstk.rectangle((0, 0), (50, 100), layer=1))
+    cell.add(gdstk.rectangle((0, 0), (20, 50), layer=8))
+    cell.add(gdstk.rectangle((5, 5), (15, 15), layer=8, datatype=24))
+    cell.add(gdstk.rectangle((40, 0), (80, 30), layer=8, datatype=22))
+    cell.add(gdstk.rectangle((0, 0), (50, 50), layer=10, datatype=22))
+    library.write_gds(str(gds))
+
+    report = tmp_path / "density.rpt"
+    result = klayout("density.py", gds, report_file=report)
+    assert result.returncode == 0, result.stderr
+    density = read_density(str(report))
+    check_density_source(density, str(gds))
+    assert density.cell == "block"
+    assert density.layers["Activ"] == pytest.approx((50, 0, 50))
+    assert density.layers["Metal1"] == pytest.approx((9, 12, 21))
+    assert density.layers["Metal2"] == pytest.approx((0, 25, 25))
+    assert density.layers["TopMetal2"] == (0, 0, 0)
+
+
+def test_fill_script(tmp_path):
+    gds, fill = tmp_path / "block.gds", tmp_path / "fill.gds"
+    block(gds)
+    result = klayout("fill.py", gds, out_gds=fill)
+    assert result.returncode == 0, result.stderr
+    top, metal2 = filler(fill, 10)
+    assert top.name == "block_density_fill"
+    for layer in (1, 5, 8, 30, 50, 67, 126, 134):
+        assert filler(fill, layer)[1], f"no filler on layer {layer}"
+
+    # clearances, sizes and grid of the Metal2 tiles
+    for (x0, y0), (x1, y1) in metal2:
+        assert max(x0 - 10.2, 10 - x1) >= 0.42 - 1e-9
+        assert 0 <= x0 and 0 <= y0 and x1 <= 60 and y1 <= 60
+        assert 1 - 1e-9 <= x1 - x0 <= 5 + 1e-9 and 1 - 1e-9 <= y1 - y0 <= 5 + 1e-9
+        for value in (x0, y0, x1, y1):
+            assert abs(value / 0.005 - round(value / 0.005)) < 1e-6
+    for a, b in itertools.combinations(metal2, 2):
+        gap_x = max(a[0][0] - b[1][0], b[0][0] - a[1][0])
+        gap_y = max(a[0][1] - b[1][1], b[0][1] - a[1][1])
+        assert max(gap_x, gap_y) >= 0.5 - 1e-9
+    for (x0, y0), (x1, y1) in filler(fill, 126)[1]:
+        assert max(y0 - 56, 50 - y1) >= 3 - 1e-9
+
+
+def test_fill_script_refuses(tmp_path):
+    gds = tmp_path / "block.gds"
+    block(gds)
+    assert klayout("fill.py", gds).returncode != 0
+    assert klayout("fill.py", None, out_gds=tmp_path / "fill.gds").returncode != 0
+    assert klayout("density.py", None, report_file=tmp_path / "density.rpt").returncode != 0
 
 
 # registered outputs of a gate-level netlist
