@@ -271,8 +271,15 @@ The table lists every finding.
      - ``flow.drc_violations`` counted only the router's own check; the kit's KLayout deck
        was never run, and the decap cells had been removed for rule M1.b.
      - serious
-     - DRC_FIX
-     - DRC_TEST
+     - The flow runs the platform's DRC deck on the routed sequencer and counts every item,
+       density included, into the row. The block is filled first: the kit's Activ, GatPoly
+       and TopMetal fill inside a temporary seal-ring frame, and square tiles on Metal1 to
+       Metal5 at the deck's filler rules (every layer 35 to 50 %). The decap cells are back
+       in the fill, and the router and the deck both pass with them. Timing does not see
+       the fill's capacitance.
+     - Row ``flow_violations`` (router 0, deck 0); the flow bench prints the density per
+       layer; ``tests/test_flow.py`` (deck report by rule, density report, fill spacing on
+       a test block).
    * - R5-11
      - ``slack.tcl`` printed the corner's label, not the Liberty it had loaded.
      - moderate

@@ -54,6 +54,29 @@ simulations with the kit's models.
   order and spines unpaired, so xn ran beside vbnc. Tracks are now ordered p side, shared,
   then n side mirrored, and spines sit at mirrored places (758 fF of wiring in all, from
   859 fF).
+- **Pairs routed at different heights.** The channel router sorted nets into tracks, so OUTN
+  had 313 um of Metal3 and 90 crossings against OUTP's 208 um and 36, and INP coupled
+  7.46 fF to sns against INN's 2.21 fF. A hand-written track table per channel now puts both
+  nets of a pair at one height, and the nets of a common-centroid group cross on the axis:
+  OUTP and OUTN have 122 um of Metal3 and 11 crossings each, and INP and INN couple 0.50 fF
+  each to sns. This replaces the alphabetical ordering above.
+- **Channel without a track for a crossed pair.** The script stopped with "channel 2 has no
+  track of xn" once the ABBA cascodes put xp and xn on both sides of the axis. The channel
+  got a crossed xp/xn pair, and mn2's gate now leaves upwards like the rest of the pair row.
+- **V3.a, V3.b, M3.b and M3.c1/M4.c1 errors after the rework.** Pin stubs overlapped drops
+  of the same net, same-net drops landed 0.12 to 0.32 um apart, strap links placed Via3
+  over the lanes' own arrays, and off-grid 0.7 um drops left 0.045 um end caps. Stubs are
+  treated as drops, close same-net drops share their vias and are bridged on Metal3, every
+  origin and via centre is on the 5 nm grid, and the script checks its own via spacing,
+  notches and shorts before the layout is written.
+- **TV1.d at the lead capacitors.** A TopMetal1 tab ended 0.39 um past its TopVia1; it was
+  extended by 0.15 um.
+- **Segmented resistors 1.05 to 1.2 % high after extraction.** Each rppd segment carries
+  about 70 Ohm of end resistance, and LVS compares only the total length. The schematic
+  now lists the same 8, 6 and 4 segments with their lengths, and each total agrees with
+  the single resistor within 0.1 % from -40 to 85 C.
+- **First cut of the rework at 23 563 um2.** Four 38.6 um sense resistors made a 40 um row.
+  They went into the output columns as eight 19.2 um segments, and the cell is 18 889 um2.
 
 ## Offset-loop filter (pga_dcoc_filter)
 
@@ -136,6 +159,30 @@ simulations with the kit's models.
   clock edge after RSTN rises, where the accepted code is loaded from the same pins.
 - **Codes above 24 accepted a clock late.** The synchroniser compared raw samples, so 25
   followed by 26 did not agree although both act as 24. It now compares clamped samples.
+- **SEL unknown in reset with no clock.** With SEL and FAST registered, a bench that started
+  with RSTN already low gave no reset edge, so the registers stayed unknown. RSTN now also
+  gates the registers at the outputs.
+- **Reset-test monitor raced the stimulus.** A poll in the same time step as a pin change
+  read either value. The monitor now samples half-way between stimulus steps and at every
+  output change.
+
+## Sequencer flow (flow/)
+
+- **CTS stopped with RSZ-0060 at a 0.4 ns hold margin.** The margin needed more delay cells
+  than the repair's default budget of 20 %. flow/repair.tcl wraps the stock repair with a
+  60 % budget, and the routed block has 156 delay cells.
+- **Kit filler left the GDS unchanged.** Its macros fill only inside the seal ring, and a
+  block has none. A temporary EdgeSeal frame is drawn while they run and erased after, in
+  KLayout's editable mode.
+- **Metal1 to Metal5 below 35 % after the kit's metal filler.** In batch mode it uses fixed
+  tile distances of 1.5 to 2 um on a fixed grid, and reached 19 to 35 %. The metal layers
+  get square tiles of the flow's own at the deck's minimum filler spacing (41 to 50 %).
+- **Fill lost before the deck ran.** `make drc` merges the GDS again every time, so fill
+  written into 6_final.gds was overwritten. The fill goes in through the platform's
+  seal-ring input, and the density report checks the checksum of the GDS that the deck read.
+- **Two fill tiles 0.36 um apart (M2Fil.b).** Free areas that touched at a corner each had
+  their own tile grid. Tiles are now placed with a half-spacing border and checked, and a
+  faulty tile is dropped.
 
 ## Benches and co-simulation
 
