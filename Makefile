@@ -123,12 +123,25 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
+MODEL_FAULT   := gm_degeneration_long
+FAULT_COPY    := $(RECORDS)/fault_copy
+
 model-records: rtl layout model
 	$(call record_run,model_params,model hd3 --corner $(subst $(space),$(comma),$(MODEL_CORNERS)),signoff/driftcancel.toml)
 	@test "$$(cat $(RECORDS)/model_params.status)" = 0 || { echo "model or hd3 bench failed"; exit 1; }
+	rm -rf $(FAULT_COPY) && mkdir -p $(FAULT_COPY)/build
+	git ls-files -z | xargs -0 cp --parents -t $(FAULT_COPY)
+	cp -r $(BUILD)/gds $(BUILD)/rtl $(BUILD)/ties $(FAULT_COPY)/build/
+	cd $(FAULT_COPY) && patch -p1 < tests/faults/$(MODEL_FAULT).patch
+	cd $(FAULT_COPY) && $(SIGNOFF) sim signoff/driftcancel.toml model --corner tt \
+	    --out $(abspath $(RECORDS))/model_fault > $(abspath $(RECORDS))/model_fault.log 2>&1; \
+	    echo $$? > $(abspath $(RECORDS))/model_fault.status
+	@test -s $(RECORDS)/model_fault/spec/model/tt/command.log || { echo "faulted model bench gave no log"; exit 1; }
 	$(PYTHON) tools/model_records.py --osdi $(BUILD)/model/driftcancel.osdi \
 	    $(foreach c,$(MODEL_CORNERS),--params $(c)=$(RECORDS)/model_params/spec/model/$(c)/model_parameters.txt) \
 	    --hd3 $(RECORDS)/model_params/spec/values.csv \
+	    --fault $(MODEL_FAULT) $(RECORDS)/model_params/spec/model/tt/command.log \
+	    $(RECORDS)/model_fault/spec/model/tt/command.log \
 	    --out $(RECORDS)/model --doc doc/model_records.md --command "make model-records"
 
 # datasheet curves: gain and settling on transistors at tt, spectrum and high-pass on the model

@@ -228,8 +228,13 @@ The table lists every finding.
      - The model fault ``tap_decode_swap`` moves only the transistor side, so no planted
        circuit fault moved a figure of the model.
      - moderate
-     - FAULT_FIX
-     - FAULT_TEST
+     - A second circuit fault, ``gm_degeneration_long``: the degeneration strips of pga_gm
+       sized for eight strips in parallel while four are drawn, so Rdeg doubles and Gm and
+       T halve. The model takes Gm from its block simulation, so its high-pass corners fall
+       too.
+     - The fault is caught on row ``dcoc_loop_gain`` (14.9 to 7.5 at tt); ``make
+       model-records`` runs the model bench on a patched copy and records the model figures
+       that moved (``doc/model_records.md``, section 2).
    * - R5-6
      - At the first clock edge after RSTN rose, code_q was loaded from the raw GAIN pins
        with no agreement, and the stage-2 decoder gave no tap for 25 to 31: a change from

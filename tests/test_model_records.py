@@ -7,9 +7,11 @@ import sys
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
-from model_records import RecordError, transistor_hd3  # noqa: E402
+from meas.waves import MeasurementError  # noqa: E402
+from model_records import RecordError, fault_figures, transistor_hd3  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 
@@ -32,3 +34,17 @@ def test_transistor_hd3_no_row():
 def test_transistor_hd3_missing(tmp_path):
     with pytest.raises(OSError):
         transistor_hd3(str(tmp_path / "values.csv"))
+
+
+def test_fault_figures_known():
+    found = fault_figures(os.path.join(CASES, "model_clean.log"),
+                          os.path.join(CASES, "model_fault.log"))
+    assert found["loop_gain1"] == (16.983, 8.594)
+    assert found["model_fhp_slow_khz"] == (11.911, 6.42)
+
+
+def test_fault_figures_missing_figure(tmp_path):
+    log = tmp_path / "fault.log"
+    log.write_text("gm1_ms = 0.35\n")
+    with pytest.raises(MeasurementError):
+        fault_figures(os.path.join(CASES, "model_clean.log"), str(log))
