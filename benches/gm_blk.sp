@@ -4,7 +4,8 @@ gm_blk
 * ---------------------------------------------------------------------------
 * Outputs held at VCM by 0 V sources; input CM at VCM, INN mirrors INP.
 * Current into an output pin = -i(source). xa gm=0.69m, xh gm=0.345m,
-* xn gm=0.69m with 100 ohm noiseless loads for .noise.
+* xn gm=0.69m with 100 ohm noiseless loads for .noise. in_pa is xn's
+* differential output noise current at 1 MHz, V(ONP,ONN) over 100 ohm.
 
 vdda VDDA 0 {vdd}
 vddh VDDH 0 {vdd}
@@ -77,17 +78,20 @@ setplot noise1
 let fr = frequency
 let kk = 0
 let vin1m = 0
+let von1m = 0
 repeat 31
   if fr[kk] > 0.999e6
     if vin1m = 0
       let vin1m = inoise_spectrum[kk]
+      let von1m = onoise_spectrum[kk]
     end
   end
   let kk = kk + 1
 end
 let vn_nv = 2*vin1m*1e9
-print vn_nv
-if vn_nv < 0.01
+let in_pa = von1m/100*1e12
+print vn_nv in_pa
+if (vn_nv < 0.01) or (in_pa < 0.01)
   echo "ERROR: noise invalid"
   quit 1
 end
