@@ -26,6 +26,8 @@ whose chosen tap reaches the op-amp's virtual ground through an NMOS switch that
 no signal current. The output is low-pass filtered by R3 (rhigh, 8.6 MOhm slow, 80 kOhm
 added in fast mode) and C0 (20 pF cmim), and a degenerated transconductor feeds the
 filtered output back as current into the virtual ground. Stage 1 takes the gain first.
+When no SEL line of a stage is high, its ladder closes tap 0, so the virtual grounds
+always have a DC path.
 
 ## 2. Results
 
@@ -124,8 +126,8 @@ planted fault adds about 15 CPU-minutes; it is listed in `signoff/pending`.
 | `layout/` | `pga_opamp.py`, the op-amp's layout from the kit's PCells (`make layout`, GDS in `build/gds/`), and its picture (`make layout-png`) |
 | `rtl/` | `dc_seq.sv`, the sequencer, and its co-simulation wrapper |
 | `model/` | `driftcancel.va`, the Verilog-A model for OpenVAF (`make model`) |
-| `flow/` | the sequencer through the kit's stock OpenROAD flow: `run.sh`, `config.mk`, the SDC and the slack and DRC scripts (`make flow`, outputs in `build/flow/`) |
-| `benches/` | ngspice decks and the scripted benches (ac, testmode, stability, startup, model, curves), the sequencer's testbench and reset test (`logic.py`, `make logic`) and the flow bench (`flow.py`), which also runs the testbench and reset test on the routed netlist |
+| `flow/` | the sequencer through the kit's stock OpenROAD flow: `run.sh`, `config.mk`, the SDC, the hold-repair, slack and DRC scripts, and the density fill (`fill.py`, `density.py`) before the kit's KLayout deck (`make flow`, outputs in `build/flow/`) |
+| `benches/` | ngspice decks and the scripted benches (ac, settle, testmode, stability, startup, model, curves), the sequencer's testbench and reset test (`logic.py`, `make logic`) and the flow bench (`flow.py`), which also runs the testbench and reset test on the routed netlist |
 | `meas/` | measurement code (numpy, scipy), tested in `tests/` |
 | `tools/` | `gmid.py` (gm/ID tables from ngspice sweeps), `seq_ties.py` (tie-cell stand-in for the logic), `readme_table.py` (results tables of this file and the datasheet), `record_doc.py` and `model_records.py` (records of runs outside CI), `datasheet_plots.py` |
 | `signoff/` | configurations, the locked limits, the pending list |

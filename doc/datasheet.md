@@ -87,12 +87,16 @@ until the old tap has opened.
 
 Each stage's loop gain is T = Gm x (R2 + Ron (1 + G)), where R2 is the feedback part of
 the string at the stage's highest gain and Ron the tap switch, through which the
-transconductor's current reaches the tap. T is 15 to 21 over the corners. The offset at
-the output is divided by about 1 + T, and the signal sees a high-pass corner near
-(1 + T) / (4 pi R3 C0), following "A CMOS Programmable Gain Amplifier with a Novel
-DC-offset Cancellation Technique" (Chu et al.), section II.C. The model records give
-corners of 8.5 to 18 kHz in slow mode and 640 to 780 kHz in fast mode at 48 dB over tt,
-slow_cold and fast_hot (doc/model_records.md). The stage values are given in the
+transconductor's current reaches the tap. T is 14.6 to 21.4 over tt, slow_cold and
+fast_hot. The offset at the output is divided by about 1 + T, and each stage's signal
+sees a high-pass corner near (1 + T) / (4 pi R3 C0), following "A CMOS Programmable Gain
+Amplifier with a Novel DC-offset Cancellation Technique" (Chu et al.), section II.C. At
+tt that is 7.4 to 8.3 kHz per stage in slow mode and 0.81 to 0.90 MHz in fast mode. The
+two stages in cascade give the corners of the whole PGA at 48 dB, taken 3 dB under the
+passband peak: 7.5 to 16.7 kHz in slow mode and 0.77 to 1.60 MHz in fast mode on the
+transistors (model bench at tt, slow_cold and fast_hot in `make model-records`, schematic
+blocks with the extracted op-amp), with the model within 4.3 % of them
+(doc/model_records.md). The stage values are given in the
 following table.
 
 | Quantity | Stage 1 | Stage 2 | Unit |
@@ -107,8 +111,8 @@ The sequencer sets the mode from the pins as follows.
 
 | Mode | FAST | HOLD | Entered by | High-pass corner at 48 dB |
 |---|---|---|---|---|
-| Fast | 1 | 0 | a code change, the reset release, or the fall of TEST, for FASTCNT clocks | near 700 kHz |
-| Slow | 0 | 0 | the end of the fast window | near 10 kHz |
+| Fast | 1 | 0 | a code change, the reset release, or the fall of TEST, for FASTCNT clocks | 1.0 MHz at tt (0.77 to 1.60 MHz) |
+| Slow | 0 | 0 | the end of the fast window | 10 kHz at tt (7.5 to 16.7 kHz) |
 | Hold | 0 | 1 | TEST high | none (C0 holds its charge) |
 
 The fast path's switch gate glides off through subthreshold over several signal
@@ -260,7 +264,10 @@ The Verilog-A model (model/driftcancel.va) is continuous-time and written for Op
 with every threshold a tanh and every state a capacitor. The model bench
 (benches/model.py) simulates the five leaf blocks at the corner in question, takes the
 parameters from them, and compares the model with the transistor PGA at 1 MHz and 48 dB
-(row model_agreement, within 0.5 dB). The equations follow "A CMOS Programmable Gain
+(row model_agreement, within 0.5 dB), and at 48 dB on the slow and fast high-pass corners
+and the -3 dB bandwidth, each taken from the passband peak (rows model_corner_slow,
+model_corner_fast and model_bandwidth, each within 10 %). Known-answer tests run the
+compiled model with set parameters (tests/test_model_va.py). The equations follow "A CMOS Programmable Gain
 Amplifier with a Novel DC-offset Cancellation Technique" (Chu et al.), sections II.A and
 II.C, and are listed in the following table.
 
