@@ -183,3 +183,14 @@ def run(folder, name, text, timeout=1800, static=False):
     if result.returncode != 0 or bad:
         raise MeasurementError(f"ngspice failed in {folder / name}.sp: {bad[:3]}")
     return log
+
+
+def report(measure, errors=(MeasurementError, OSError)):
+    """Print the figure lines that measure() returns; 1 when a run or a measure failed."""
+    try:
+        lines = measure()
+    except errors as err:
+        print(f"ERROR: {err}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0

@@ -10,7 +10,8 @@ import sys
 
 import numpy as np
 
-from decks import LOAD, ROOT, SUPPLY, MeasurementError, header, run, source, static_deck, ties_file
+from decks import (LOAD, ROOT, SUPPLY, MeasurementError, header, report, run, source,
+                   static_deck, ties_file)
 from meas.model import (band_edges, cubic_coefficient, input_capacitances, ladder_ratio,
                         line_capacitance, log_values, one_pole, swing, switch_resistance,
                         transconductance)
@@ -542,16 +543,15 @@ def figures(params, info, found):
     return lines
 
 
-def main():
+def measure():
     folder = os.path.abspath(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        params, info = parameters(folder)
-        lines = figures(params, info, responses(folder, params))
-    except (MeasurementError, OSError, subprocess.SubprocessError) as err:
-        print(f"ERROR: {err}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    params, info = parameters(folder)
+    lines = figures(params, info, responses(folder, params))
+    return lines
+
+
+def main():
+    return report(measure, (MeasurementError, OSError, subprocess.SubprocessError))
 
 
 if __name__ == "__main__":

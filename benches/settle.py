@@ -8,7 +8,7 @@ run is its own ngspice process, because the co-simulated logic serves one analys
 import os
 import sys
 
-from decks import (DUT, LOAD, SUPPLY, MeasurementError, cosim, header, logic, logic_pins, run,
+from decks import (DUT, LOAD, SUPPLY, cosim, header, logic, logic_pins, report, run,
                    source)
 from meas.post import settle_figures
 
@@ -44,19 +44,18 @@ end
 """
 
 
-def main():
+def measure():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     lines = []
-    try:
-        for name, level, tag in RUNS:
-            run_dir = os.path.join(folder, name)
-            run(run_dir, "settle", deck(level))
-            lines += settle_figures(run_dir, STEP, tag=tag)
-    except (MeasurementError, OSError) as err:
-        print(f"ERROR: {err}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    for name, level, tag in RUNS:
+        run_dir = os.path.join(folder, name)
+        run(run_dir, "settle", deck(level))
+        lines += settle_figures(run_dir, STEP, tag=tag)
+    return lines
+
+
+def main():
+    return report(measure)
 
 
 if __name__ == "__main__":

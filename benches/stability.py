@@ -16,7 +16,7 @@ import sys
 
 import numpy as np
 
-from decks import DUT, LOAD, ROOT, SUPPLY, MeasurementError, header, run
+from decks import DUT, LOAD, ROOT, SUPPLY, MeasurementError, header, report, run
 from meas.gain import phase_margin
 from meas.waves import figure
 
@@ -145,32 +145,31 @@ def loop_gain(folder, name):
     return freq, (tv * ti - 1) / (tv + ti + 2)
 
 
-def main():
+def measure():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     pm = {"dm": [], "cm": [], "dcoc": []}
     figures = []
-    try:
-        for code, fast in ((0, False), (12, False), (24, False), (24, True)):
-            run_dir = os.path.join(folder, f"code{code}{'_fast' if fast else ''}")
-            run(run_dir, "run", deck(code, fast), static=True)
-            for loop in (("dcoc",) if fast else ("dm", "cm")):
-                for stage in "12":
-                    freq, t = loop_gain(run_dir, f"{loop}_{stage}")
-                    margin, unity = phase_margin(freq, t)
-                    pm[loop].append(margin)
-                    tag = f"{loop}{stage}_c{code}"
-                    figures.append(figure(f"pm_{tag}_deg", margin))
-                    figures.append(figure(f"ugf_{tag}_mhz", unity / 1e6))
-                    if loop == "dm":
-                        figures.append(figure(f"t0_{tag}_db", 20 * np.log10(abs(t[0]))))
-        figures.append(figure("pm_dm_deg", min(pm["dm"])))
-        figures.append(figure("pm_cm_deg", min(pm["cm"])))
-        figures.append(figure("pm_dcoc_deg", min(pm["dcoc"])))
-    except (MeasurementError, OSError) as err:
-        print(f"ERROR: {err}", file=sys.stderr)
-        return 1
-    print("\n".join(figures))
-    return 0
+    for code, fast in ((0, False), (12, False), (24, False), (24, True)):
+        run_dir = os.path.join(folder, f"code{code}{'_fast' if fast else ''}")
+        run(run_dir, "run", deck(code, fast), static=True)
+        for loop in (("dcoc",) if fast else ("dm", "cm")):
+            for stage in "12":
+                freq, t = loop_gain(run_dir, f"{loop}_{stage}")
+                margin, unity = phase_margin(freq, t)
+                pm[loop].append(margin)
+                tag = f"{loop}{stage}_c{code}"
+                figures.append(figure(f"pm_{tag}_deg", margin))
+                figures.append(figure(f"ugf_{tag}_mhz", unity / 1e6))
+                if loop == "dm":
+                    figures.append(figure(f"t0_{tag}_db", 20 * np.log10(abs(t[0]))))
+    figures.append(figure("pm_dm_deg", min(pm["dm"])))
+    figures.append(figure("pm_cm_deg", min(pm["cm"])))
+    figures.append(figure("pm_dcoc_deg", min(pm["dcoc"])))
+    return figures
+
+
+def main():
+    return report(measure)
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ import sys
 import numpy as np
 
 from decks import (DUT, LOAD, SUPPLY, MeasurementError, cosim, header, logic, logic_pins, run,
-                   static_deck, ties_file)
+                   report, static_deck, ties_file)
 from meas.waves import figure, read_wrdata
 
 FASTCNT = 100           # 5 us fast window after the reset release
@@ -96,43 +96,42 @@ def window_mean(t, y, t1):
     return float(np.mean(y[keep]))
 
 
-def main():
+def measure():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     lines, gain_ac, gain_src = [], {}, {}
-    try:
-        for code in range(25):
-            run_dir = os.path.join(folder, f"ac{code}")
-            os.makedirs(run_dir, exist_ok=True)
-            run(run_dir, "ac", ac_deck(code, ties_file(run_dir, code)), static=True)
-            freq, wave = read_wrdata(os.path.join(run_dir, "gain.wrdata"), ["gain", "gsrc"],
-                                      min_rows=1)
-            if freq.size != 1:
-                raise MeasurementError(f"code {code}: expected one frequency")
-            gain_ac[code], gain_src[code] = wave["gain"][0], wave["gsrc"][0]
-        text, starts, codes = tran_deck(gain_src)
-        run_dir = os.path.join(folder, "tran")
-        run(run_dir, "tran", text, timeout=3600)
-        t, wave = read_wrdata(os.path.join(run_dir, "tran.wrdata"), ["out", "pins"])
-        errors = []
-        for start, code in zip(starts, codes):
-            out_a = window_mean(t, wave["out"], start + LEVEL)
-            out_b = window_mean(t, wave["out"], start + SLOT - 10e-9)
-            pin_a = window_mean(t, wave["pins"], start + LEVEL)
-            pin_b = window_mean(t, wave["pins"], start + SLOT - 10e-9)
-            if abs(pin_a - pin_b) <= 0:
-                raise MeasurementError(f"code {code}: no input step")
-            gain_dc = (out_a - out_b) / (pin_a - pin_b)
-            if gain_dc <= 0:
-                raise MeasurementError(f"code {code}: DC gain {gain_dc:g} not positive")
-            error = 20 * np.log10(gain_dc / gain_ac[code])
-            errors.append(abs(error))
-            lines.append(figure(f"err_c{code}_db", error))
-        lines.append(figure("gain_err_db", max(errors)))
-    except (MeasurementError, OSError) as err:
-        print(f"ERROR: {err}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    for code in range(25):
+        run_dir = os.path.join(folder, f"ac{code}")
+        os.makedirs(run_dir, exist_ok=True)
+        run(run_dir, "ac", ac_deck(code, ties_file(run_dir, code)), static=True)
+        freq, wave = read_wrdata(os.path.join(run_dir, "gain.wrdata"), ["gain", "gsrc"],
+                                  min_rows=1)
+        if freq.size != 1:
+            raise MeasurementError(f"code {code}: expected one frequency")
+        gain_ac[code], gain_src[code] = wave["gain"][0], wave["gsrc"][0]
+    text, starts, codes = tran_deck(gain_src)
+    run_dir = os.path.join(folder, "tran")
+    run(run_dir, "tran", text, timeout=3600)
+    t, wave = read_wrdata(os.path.join(run_dir, "tran.wrdata"), ["out", "pins"])
+    errors = []
+    for start, code in zip(starts, codes):
+        out_a = window_mean(t, wave["out"], start + LEVEL)
+        out_b = window_mean(t, wave["out"], start + SLOT - 10e-9)
+        pin_a = window_mean(t, wave["pins"], start + LEVEL)
+        pin_b = window_mean(t, wave["pins"], start + SLOT - 10e-9)
+        if abs(pin_a - pin_b) <= 0:
+            raise MeasurementError(f"code {code}: no input step")
+        gain_dc = (out_a - out_b) / (pin_a - pin_b)
+        if gain_dc <= 0:
+            raise MeasurementError(f"code {code}: DC gain {gain_dc:g} not positive")
+        error = 20 * np.log10(gain_dc / gain_ac[code])
+        errors.append(abs(error))
+        lines.append(figure(f"err_c{code}_db", error))
+    lines.append(figure("gain_err_db", max(errors)))
+    return lines
+
+
+def main():
+    return report(measure)
 
 
 if __name__ == "__main__":
