@@ -36,10 +36,6 @@ xnw   nw    nw    VSS   VSS   sg13_lv_nmos w=35.2u l=8u ng=16 as=11.97p ad=11.97
 xpwc  wc    IB    VDD   VDD   sg13_lv_pmos w=5.75u l=1u ng=2 as=1.955p ad=1.955p ps=12.18u pd=12.18u
 * gm/ID 10, L 8: sink cascode bias, about 0.13 V above the sink gates
 xnwc  wc    wc    VSS   VSS   sg13_lv_nmos w=6.6u l=8u ng=1 as=2.244p ad=2.244p ps=13.88u pd=13.88u
-* gm/ID 8, L 2: 10 uA into the output source reference
-xnpc  pc    nb    VSS   VSS   sg13_lv_nmos w=2.2u l=2u ng=2 as=0.748p ad=0.748p ps=5.08u pd=5.08u
-* gm/ID 3, L 8: output source reference, 5 uA per finger, low noise
-xppc  pc    pc    VDD   VDD   sg13_lv_pmos w=5.75u l=8u ng=2 as=1.955p ad=1.955p ps=12.18u pd=12.18u
 
 * shunt cascode bias near VCM plus one Vgs
 * gm/ID 12, L 1: follower feed, 5 uA
@@ -75,6 +71,8 @@ xmca  xa    kc    ca    VSS   sg13_lv_nmos w={80u*k} l=0.5u ng={16*k} as={27.2p*
 xm2a  ca    ya    VSS   VSS   sg13_lv_nmos w={256u*k} l=4u ng={64*k} as={87.04p*k} ad={87.04p*k} ps={512u*k+0.68u} pd={512u*k+0.68u}
 * gm/ID 12, L 4: output copy, one eighth of the shunt, 30 uA +- i
 xm3a  OUTN  ya    VSS   VSS   sg13_lv_nmos w={32u*k} l=4u ng={8*k} as={10.88p*k} ad={10.88p*k} ps={64u*k+0.68u} pd={64u*k+0.68u}
+* gm/ID 12, L 4: common-mode replica, one sixteenth of the shunt
+xm4a  pc    ya    VSS   VSS   sg13_lv_nmos w={16u*k} l=4u ng={4*k} as={5.44p*k} ad={5.44p*k} ps={32u*k+0.68u} pd={32u*k+0.68u}
 * gm/ID 3, L 8: output source, 30 uA, low noise
 xp3a  OUTN  pc    VDD   VDD   sg13_lv_pmos w={17.25u*k} l=8u ng={6*k} as={5.865p*k} ad={5.865p*k} ps={34.5u*k+0.68u} pd={34.5u*k+0.68u}
 
@@ -91,7 +89,16 @@ xcyb  yb    VSS   cap_cmim w={31.6u*sqrt(k)} l={31.6u*sqrt(k)}
 xmcb  xb    kc    cb    VSS   sg13_lv_nmos w={80u*k} l=0.5u ng={16*k} as={27.2p*k} ad={27.2p*k} ps={160u*k+0.68u} pd={160u*k+0.68u}
 xm2b  cb    yb    VSS   VSS   sg13_lv_nmos w={256u*k} l=4u ng={64*k} as={87.04p*k} ad={87.04p*k} ps={512u*k+0.68u} pd={512u*k+0.68u}
 xm3b  OUTP  yb    VSS   VSS   sg13_lv_nmos w={32u*k} l=4u ng={8*k} as={10.88p*k} ad={10.88p*k} ps={64u*k+0.68u} pd={64u*k+0.68u}
+xm4b  pc    yb    VSS   VSS   sg13_lv_nmos w={16u*k} l=4u ng={4*k} as={5.44p*k} ad={5.44p*k} ps={32u*k+0.68u} pd={32u*k+0.68u}
 xp3b  OUTP  pc    VDD   VDD   sg13_lv_pmos w={17.25u*k} l=8u ng={6*k} as={5.865p*k} ad={5.865p*k} ps={34.5u*k+0.68u} pd={34.5u*k+0.68u}
+
+* output source diode
+* The two replicas feed the diode with the mean of the two copies, so the
+* sources match the copies whatever the shunts carry. A start with the
+* inputs high, which turns both shunts off, then gives no common-mode
+* output current.
+* gm/ID 3, L 8: output source diode, 30 uA
+xppc  pc    pc    VDD   VDD   sg13_lv_pmos w={17.25u*k} l=8u ng={6*k} as={5.865p*k} ad={5.865p*k} ps={34.5u*k+0.68u} pd={34.5u*k+0.68u}
 
 * degeneration: 2/(8 gm) plus 6 ohm for the followers' negative residual,
 * four rppd w=1u strips in parallel
