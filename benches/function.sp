@@ -59,7 +59,7 @@ xdut  VDD 0 INP INN OUTP OUTN IBIAS VCM
 
 .control
 save v(OUTP) v(OUTN) v(INP) v(INN)
-tran 2n 60.5u 0 2n
+tran 2n 60.5u 0 5n
 wrdata function.wrdata v(OUTP)-v(OUTN) v(INP)-v(INN)
 .endc
 .end

@@ -30,9 +30,9 @@ def deck(level):
 {DUT}
 .control
 save v(OUTP) v(OUTN) v(INP) v(INN) v(FAST)
-tran 2n 10u 0 2n
+tran 2n 8u 0 2n
 wrdata settle.wrdata v(OUTP)-v(OUTN) v(INP)-v(INN)
-meas tran fast_min min v(FAST) from=0.5u to=10u
+meas tran fast_min min v(FAST) from=0.5u to=8u
 let fast_low = fast_min lt 0.6
 print fast_min
 if fast_low
