@@ -192,8 +192,18 @@ The table lists every finding.
        against 15: the stage-1 transconductor's constant-current input followers alone gave
        19.2 nV/rtHz each.
      - serious (stretch)
-     - NOISE_FIX
-     - NOISE_TEST
+     - The stage-1 transconductor was redesigned: followers at 115 uA with their drains
+       held at a fixed distance from their sources, so both gate currents stay equal on a
+       held C0; output copies at one eighth of the shunt current with the degeneration cut
+       to one eighth; long-L output sources at low gm/ID that mirror the mean of the
+       copies; 10 pF on each input for the held common mode. 14.0 nV/rtHz at tt and at most
+       14.3 at the corners; hold keeps at least 1.9 ms.
+     - Rows ``noise_stretch`` (every corner), ``noise_typ`` (15 nV/rtHz at tt) and
+       ``gm_output_noise`` (the transconductor's own output noise current at 1 MHz on
+       ``gm_blk``, at most 8 pA/rtHz at every corner); ``test_mode_hold`` and
+       ``test_mode_hold_stage`` at every corner; the hold rows at fast_hot_low and
+       ff_wcs_hot on ``records/crossings.toml`` (2.30 ms worst); ``latch_high_start``; the
+       contribution tables in ``doc/failures.md``.
    * - R5-2
      - The start-up figure measured each output against its own final value, so a PGA whose
        outputs stayed at a rail read 0 us and passed.

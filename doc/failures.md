@@ -135,7 +135,47 @@ simulations with the kit's models.
   state does not hold, it only decays more slowly. Not changed.
 - **Input noise of the stretch row from 16.4 to 36 nV/rtHz at tt.** The followers' white
   noise at 5 uA enters the loop where the old pair's did. Doubling their current reached
-  only 28 nV/rtHz. The stretch row stays unmet and listed.
+  only 28 nV/rtHz.
+- **Input noise 36.2 nV/rtHz at tt, 91.5 % of it from the stage-1 transconductor.** The
+  5 uA followers and their sinks set the floor. The transconductor was redesigned: each
+  follower runs at 115 uA (gm/ID 17, L 0.4, 64 um2 of gate against 1/f noise) inside a
+  flipped-follower loop, its drain held at a fixed distance from its source by a cascode
+  from a diode, so Vsg and Vgd, and with them the gate currents, stay equal on both sides
+  whatever level C0 holds. The shunts take the degeneration current at eight times the
+  output, so the output copies run at one eighth of the shunt with Rdeg cut to one
+  eighth, Gm and T unchanged. Output sources and sinks are long-L devices at low gm/ID.
+  Each transconductor input carries 10 pF (two 5 pF units) to VSS, which holds the common
+  mode of a held C0 against the larger followers' gate current to about 30 mV/ms at
+  fast_hot. Stage 2 scales every branch by its Gm. The noise is now 14.0 nV/rtHz at tt,
+  14.1 at slow_cold and 14.3 at fast_hot (schematic transconductor, noise bench with a
+  per-device breakdown), and test_mode_hold_stage is 1.93 ms at fast_hot and 2.30 ms at
+  ff_wcs_hot. The supply current rose from 3.68 to 4.57 mA at tt. The contributions at
+  tt, 48 dB, referred to the pins, before and after:
+
+  | Group | Before (nV/rtHz) | Share | After (nV/rtHz) | Share |
+  |---|---|---|---|---|
+  | stage-1 transconductor | 34.68 | 91.6 % | 9.80 | 48.9 % |
+  | stage-1 op-amp | 9.14 | 6.4 % | 8.91 | 40.5 % |
+  | stage-1 ladder | 4.31 | 1.4 % | 4.30 | 9.4 % |
+  | stage-2 transconductor | 2.72 | 0.6 % | 0.87 | 0.4 % |
+  | stage-2 op-amp | 1.02 | 0.1 % | 0.98 | 0.5 % |
+  | stage-2 ladder | 0.63 | 0.0 % | 0.63 | 0.2 % |
+  | both filters | 0.37 | 0.0 % | 0.30 | 0.1 % |
+  | total | 36.24 | | 14.01 | |
+
+  Before, the followers xm1a/xm1b gave 19.2 nV/rtHz each, their sinks 10.7, the
+  degeneration 6.6 and the feeds and output sources about 5.7 each. After, the followers
+  give 4.4 each, the output copies 3.0, the output sources 2.3, the feeds 2.0 and the
+  follower sinks 1.9.
+- **Outputs held 91 mV above VCM at slow_cold after the start from 1.1 V.** A run of the
+  latch bench with the first cut of the quiet transconductor read 91.5 mV of output
+  common-mode error at slow_cold (row at most 50 mV). The start pulls both transconductor
+  inputs high, where the followers turn off and take the shunts and output copies with
+  them, while the fixed output sources kept 30 uA flowing into each virtual ground; the
+  10 pF on each input then hold that state for tens of microseconds. The output sources
+  now mirror a diode fed by two common-mode replicas of the copies, so the sources follow
+  the mean of the copies and a start with the inputs high gives no common-mode current:
+  2.9 mV at worst.
 
 ## Ladder (pga_ladder)
 
