@@ -95,8 +95,8 @@ def main():
         intro = ("Every row of the sign-off configurations is given in the tables below, with "
                  "its limit, its worst figure and where that figure occurred. A status of "
                  "\"met\" marks a figure whose bench holds only the extracted op-amp, \"met on "
-                 "the schematic\" one whose bench also holds schematic blocks. The model row "
-                 "compares the model with the transistors, and the logic and flow rows come "
+                 "the schematic\" one whose bench also holds schematic blocks. The model rows "
+                 "compare the model with the transistors, and the logic and flow rows come "
                  "from the RTL in Icarus and the routed sequencer.")
         text = replace_between(sheet.read_text(), "results",
                                "\n".join([STAMP, "", intro, ""] + parts))
