@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
 import seq_ties  # noqa: E402
+from meas.loops import open_cmfb  # noqa: E402
 from meas.post import op_fell_back  # noqa: E402
 from meas.waves import MeasurementError  # noqa: E402
 
@@ -150,6 +151,15 @@ def header(levels=True):
     text = f".include {head}\n.include {netlist}\n"
     if levels:
         text += f".include {ROOT}/ip/pga_stage.spice\n.include {ROOT}/ip/driftcancel.spice\n"
+    return text
+
+
+def opamp_cmx():
+    """The op-amp of this run's netlist, copied as pga_opamp_cmx with its CMFB loop opened."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path or not os.path.exists(path):
+        raise MeasurementError("SIGNOFF_NETLIST missing")
+    text, _ = open_cmfb(pathlib.Path(path).read_text())
     return text
 
 

@@ -7,6 +7,13 @@
 The stage netlist is copied with break points: a 0 V source in series with each op-amp
 output (and each transconductor input) and a current source at the load side.
 Voltage and current injection give Tv and Ti; T = (Tv*Ti - 1)/(Tv + Ti + 2).
+The common-mode feedback loop lies inside the op-amp: the stages use a copy of the
+op-amp (meas.loops.open_cmfb) with that loop opened at the sense pair's gates and at
+the controlled sinks' gates, and the worse of the two margins counts. With the CMFB
+opened, the first stage keeps a positive common-mode loop of its own (outputs, ladder,
+input pair, the tail's output conductance, folding nodes), of gain above 1, so the
+opened system has one right-half-plane pole and T starts near -180 degrees; the margin
+is then taken from -180 degrees (meas.gain.phase_margin, unstable_open).
 Codes 0, 12 and 24 are held by kit tie cells on the control nets; the offset loop is
 broken in fast mode at code 24.
 """
@@ -16,8 +23,9 @@ import sys
 
 import numpy as np
 
-from decks import DUT, LOAD, ROOT, SUPPLY, MeasurementError, header, report, run
+from decks import DUT, LOAD, ROOT, SUPPLY, MeasurementError, header, opamp_cmx, report, run
 from meas.gain import phase_margin
+from meas.loops import CMFB_BREAKS, loop_gain
 from meas.waves import figure
 
 STDCELL = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -26,16 +34,19 @@ OUTPUTS = {"xstage1": ("xdut.S1P", "xdut.S1N"), "xstage2": ("OUTP", "OUTN")}
 
 
 def stage_with_breaks(text):
-    """pga_stage with injection points at the op-amp outputs and the Gm inputs."""
-    opamp = re.compile(r"^(xopamp\s+VDD\s+VSS\s+VGP\s+VGN\s+)OUTP\s+OUTN\s+VCM(\s+.*)$", re.M)
+    """pga_stage with injection points at the op-amp outputs and the Gm inputs.
+
+    The op-amp is the copy whose CMFB loop is opened inside it.
+    """
+    opamp = re.compile(r"^(xopamp\s+VDD\s+VSS\s+VGP\s+VGN\s+)OUTP\s+OUTN(\s+VCM\s+IB_OA\s+)pga_opamp\s*$",
+                       re.M)
     gm = re.compile(r"^(xgm\s+VDD\s+VSS\s+)LPP\s+LPN(\s+.*)$", re.M)
     if not opamp.search(text) or not gm.search(text):
         raise MeasurementError("pga_stage: op-amp or transconductor line not found")
-    text = opamp.sub(r"\1OAP OAN VCMI\2", text)
+    text = opamp.sub(r"\1OAP OAN\2pga_opamp_cmx", text)
     text = gm.sub(r"\1GIP GIN\2", text)
     breaks = """
 * break points
-vcmx  VCMI VCM  dc 0 ac 0
 vbrp  OAP  OUTP dc 0 ac 0
 vbrn  OAN  OUTN dc 0 ac 0
 ibrp  0    OUTP dc 0 ac 0
@@ -68,6 +79,7 @@ def deck(code, fast):
     top = (ROOT / "ip" / "driftcancel.spice").read_text()
     return f"""stability at code {code}
 {header(levels=False)}.include {STDCELL}
+{opamp_cmx()}
 {stage}
 {top}
 {SUPPLY}
@@ -99,12 +111,7 @@ def control(code, fast):
             loops = [("dcoc", "dc")]
         else:
             loops = [("dm", "br")]
-            lines += [f"alter @v.xdut.{stage}.vcmx[acmag] = 1",
-                      "ac dec 20 1k 3g",
-                      f"let h = v(xdut.{stage}.xopamp.sns) / v(xdut.{stage}.VCMI)",
-                      "let r = h / (1 - h)",
-                      f"wrdata cm_{stage[-1]}.wrdata real(r) imag(r)",
-                      f"alter @v.xdut.{stage}.vcmx[acmag] = 0"]
+            lines += cmfb_control(stage)
         for loop, point in loops:
             if point == "br":
                 a = (f"xdut.{stage}.OAP", f"xdut.{stage}.OAN")
@@ -128,21 +135,20 @@ def control(code, fast):
     return "\n".join(lines)
 
 
-def read_complex(path):
-    if not os.path.exists(path):
-        raise MeasurementError(f"{path}: missing")
-    raw = np.loadtxt(path, ndmin=2)
-    if raw.shape[1] != 4 or raw.shape[0] < 2:
-        raise MeasurementError(f"{path}: expected 4 columns")
-    return raw[:, 0], raw[:, 1] + 1j * raw[:, 3]
-
-
-def loop_gain(folder, name):
-    if name.startswith("cm"):
-        return read_complex(os.path.join(folder, f"{name}.wrdata"))
-    freq, tv = read_complex(os.path.join(folder, f"{name}_v.wrdata"))
-    _, ti = read_complex(os.path.join(folder, f"{name}_i.wrdata"))
-    return freq, (tv * ti - 1) / (tv + ti + 2)
+def cmfb_control(stage):
+    """Voltage and current injection at both breaks of the CMFB loop of one stage's op-amp."""
+    lines = []
+    top = f"xdut.{stage}.xopamp"
+    for brk, (driver, gate, _, vname, iname) in CMFB_BREAKS.items():
+        for kind, src in (("v", vname), ("i", iname)):
+            lines += [f"alter @{kind}.{top}.{src}[acmag] = 1", "ac dec 20 1k 3g"]
+            if kind == "v":
+                lines.append(f"let r = -v({top}.{driver}) / v({top}.{gate})")
+            else:
+                lines.append(f"let r = -i(v.{top}.{vname}) / (i(v.{top}.{vname}) + 1)")
+            lines += [f"wrdata cm{brk}_{stage[-1]}_{kind}.wrdata real(r) imag(r)",
+                      f"alter @{kind}.{top}.{src}[acmag] = 0"]
+    return lines
 
 
 def measure():
@@ -152,15 +158,16 @@ def measure():
     for code, fast in ((0, False), (12, False), (24, False), (24, True)):
         run_dir = os.path.join(folder, f"code{code}{'_fast' if fast else ''}")
         run(run_dir, "run", deck(code, fast), static=True)
-        for loop in (("dcoc",) if fast else ("dm", "cm")):
+        names = [("dcoc", "dcoc")] if fast else [("dm", "dm")] + [("cm", f"cm{b}") for b in CMFB_BREAKS]
+        for loop, name in names:
             for stage in "12":
-                freq, t = loop_gain(run_dir, f"{loop}_{stage}")
-                margin, unity = phase_margin(freq, t)
+                freq, t = loop_gain(run_dir, f"{name}_{stage}")
+                margin, unity = phase_margin(freq, t, unstable_open=(loop == "cm"))
                 pm[loop].append(margin)
-                tag = f"{loop}{stage}_c{code}"
+                tag = f"{name}{stage}_c{code}"
                 figures.append(figure(f"pm_{tag}_deg", margin))
                 figures.append(figure(f"ugf_{tag}_mhz", unity / 1e6))
-                if loop == "dm":
+                if loop != "dcoc":
                     figures.append(figure(f"t0_{tag}_db", 20 * np.log10(abs(t[0]))))
     figures.append(figure("pm_dm_deg", min(pm["dm"])))
     figures.append(figure("pm_cm_deg", min(pm["cm"])))

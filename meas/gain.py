@@ -64,11 +64,17 @@ def lower_3db(freq, mag_db, ref_freq):
     return float(10 ** lf)
 
 
-def phase_margin(freq, loop):
+def phase_margin(freq, loop, unstable_open=False):
     """Phase margin in degrees of a complex loop gain T(f) of a negative-feedback loop (1 + T).
 
     T must be positive real at the lowest frequency. Returns (pm_deg, unity_freq); the
     first fall of |T| through 1 counts.
+
+    With unstable_open, T may instead start negative real with |T| > 1: the opened system
+    then holds a positive loop of its own, one right-half-plane pole, and the closed loop
+    is stable when T at unity gain lies above -180 degrees, its phase unwrapped from
+    -180 degrees at the lowest frequency (one counter-clockwise encirclement of -1).
+    The margin is then the angle from -180 degrees at the unity crossing.
     """
     freq, loop = np.asarray(freq, float), np.asarray(loop, complex)
     if freq.size < 2 or freq.size != loop.size or not np.all(np.isfinite(loop)):
@@ -78,8 +84,11 @@ def phase_margin(freq, loop):
     mag = np.abs(loop)
     if mag[0] <= 1:
         raise MeasurementError("loop gain under 1 at the lowest frequency")
+    start = 0.0
     if loop[0].real <= 0:
-        raise MeasurementError("loop gain not positive at the lowest frequency: sign of the break")
+        if not unstable_open:
+            raise MeasurementError("loop gain not positive at the lowest frequency: sign of the break")
+        start = -180.0
     cross = np.nonzero((mag[:-1] > 1) & (mag[1:] <= 1))[0]
     if cross.size == 0:
         raise MeasurementError("loop gain never falls to 1")
@@ -87,6 +96,6 @@ def phase_margin(freq, loop):
     share = np.log10(mag[k]) / (np.log10(mag[k]) - np.log10(mag[k + 1]))
     fu = 10 ** (np.log10(freq[k]) + share * (np.log10(freq[k + 1]) - np.log10(freq[k])))
     phase = np.degrees(np.unwrap(np.angle(loop)))
-    phase -= 360.0 * np.round(phase[0] / 360.0)
+    phase -= 360.0 * np.round((phase[0] - start) / 360.0)
     ph = phase[k] + share * (phase[k + 1] - phase[k])
     return float(180.0 + ph), float(fu)

@@ -171,6 +171,53 @@ def test_phase_margin_wrong_sign():
         phase_margin(f, -t)
 
 
+def open_unstable_loop(p2=1e7):
+    """T = -K/(1 - s/p1) / (1 + s/p2): an opened system with one right-half-plane pole."""
+    f = np.logspace(3, 10, 2001)
+    s = 2j * np.pi * f
+    return f, -100 / ((1 - s / (2 * np.pi * 1e5)) * (1 + s / (2 * np.pi * p2)))
+
+
+def test_phase_margin_open_unstable_known():
+    f, t = open_unstable_loop()
+    pm, fu = phase_margin(f, t, unstable_open=True)
+    # phase of T: -180 + atan(f/p1) - atan(f/p2)
+    expected = np.degrees(np.arctan(fu / 1e5) - np.arctan(fu / 1e7))
+    assert pm == pytest.approx(expected, abs=0.1)
+    assert pm == pytest.approx(51.1, abs=0.3)
+    assert fu == pytest.approx(7.86e6, rel=0.01)
+
+
+def test_phase_margin_open_unstable_either_side_of_180():
+    # a small imaginary part at the lowest frequency puts its phase on either side of 180
+    f, t = open_unstable_loop()
+    t = t.copy()
+    t[0] = t[0].real - 0.5j
+    low = phase_margin(f, t, unstable_open=True)[0]
+    t[0] = t[0].real + 0.5j
+    high = phase_margin(f, t, unstable_open=True)[0]
+    assert low == pytest.approx(high, abs=0.01)
+    assert low == pytest.approx(51.1, abs=0.3)
+
+
+def test_phase_margin_open_unstable_lower_with_closer_pole():
+    near = phase_margin(*open_unstable_loop(1e7), unstable_open=True)[0]
+    far = phase_margin(*open_unstable_loop(4e7), unstable_open=True)[0]
+    assert near < far
+
+
+def test_phase_margin_open_unstable_refused_by_default():
+    f, t = open_unstable_loop()
+    with pytest.raises(MeasurementError):
+        phase_margin(f, t)
+
+
+def test_phase_margin_open_unstable_under_one():
+    f, t = open_unstable_loop()
+    with pytest.raises(MeasurementError):
+        phase_margin(f, t / 200, unstable_open=True)
+
+
 def test_wrdata_single_point(tmp_path):
     path = tmp_path / "one.wrdata"
     path.write_text("1e6 2.5 1e6 -3\n")
