@@ -10,7 +10,7 @@ small numeric models. A second reading of the plan against the
 specification added two cases (R2-1, R2-2), and a reading of the first cut's simulation
 records added four more (R3-1 to R3-4), and the sequencer's self-checking bench two
 (R4-1, R4-2). A reading of the landed work against its netlists, extractions, logs and
-records added R5-1 to R5-21. Each finding below gives the failing case,
+records added R5-1 to R5-22. Each finding below gives the failing case,
 its severity, the fix carried into the design, and the test or run that now covers it.
 
 The table lists every finding.
@@ -380,3 +380,9 @@ The table lists every finding.
        runs at 0 dB and its virtual grounds keep a DC path.
      - The settle bench runs +10 mV and -10 mV per side as two runs (rows ``settling_fast``
        and ``settling_fast_negative``).
+   * - R5-22
+     - CM margin from the response to VCM: 65.5 degrees at fast_hot; the loop, opened
+       inside the CMFB, had 49.7.
+     - moderate
+     - CMFB pair halved to 48 um; its gate capacitance lagged the sense node.
+     - Row ``pm_common_mode``, double injection at two breaks.

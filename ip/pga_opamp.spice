@@ -108,17 +108,19 @@ xcsp OUTP sns cap_cmim w=8u l=8u
 xcsn OUTN sns cap_cmim w=8u l=8u
 * A mismatch of the sink mirror is a current error at the folding nodes,
 * and it moves the output CM by that error over the pair's transconductance.
-* The pair is therefore wide and nearly undegenerated, and the mirror input
-* runs 60 uA in L 0.5 fingers.
+* The pair is therefore nearly undegenerated, and the mirror input runs
+* 60 uA in L 0.5 fingers. The pair's gate capacitance loads the sense node
+* against the bypass caps and lags the CM loop, so the pair is held to 48 um
+* (5 degrees more CM margin at fast_hot than 96 um).
 * gm/ID 10, L 0.5: CMFB split tails 2 x 60 uA
 xmpcta ctsa IB VDD VDD sg13_lv_pmos w=24u l=0.5u ng=3 as=8.16p ad=8.16p ps=48.68u pd=48.68u
 xmpctb ctsb IB VDD VDD sg13_lv_pmos w=24u l=0.5u ng=3 as=8.16p ad=8.16p ps=48.68u pd=48.68u
 * rppd 330 ohm ties the split tails. One merged tail lost the DC solution
 * of the held all-high start at slow_cold.
 xrcd ctsa ctsb VSS rppd w=1u l=1u b=0
-* gm/ID 20, L 0.26: CMFB pair, sense side to the sink mirror
-xmpcs vcmc sns ctsa ctsa sg13_lv_pmos w=96u l=0.26u ng=12 as=32.64p ad=32.64p ps=192.68u pd=192.68u
-xmpcr vcr VCM ctsb ctsb sg13_lv_pmos w=96u l=0.26u ng=12 as=32.64p ad=32.64p ps=192.68u pd=192.68u
+* gm/ID 16, L 0.26: CMFB pair, sense side to the sink mirror; 60 fF of gate
+xmpcs vcmc sns ctsa ctsa sg13_lv_pmos w=48u l=0.26u ng=6 as=16.32p ad=16.32p ps=96.68u pd=96.68u
+xmpcr vcr VCM ctsb ctsb sg13_lv_pmos w=48u l=0.26u ng=6 as=16.32p ad=16.32p ps=96.68u pd=96.68u
 * gm/ID 13, L 0.5: sink mirror input, 3 fingers to 5, trimmed finger width
 xmncd vcd vcmc VSS VSS sg13_lv_nmos w=12.24u l=0.5u ng=3 as=4.1616p ad=4.1616p ps=25.16u pd=25.16u
 * gm/ID 16, L 0.75: cascode of the mirror input, drain voltage as the sinks

@@ -48,10 +48,10 @@ MOS = {
     "dum_l":   ("pmos",   8.0,  0.18,  1, "ts",   "ts",   "ts"),
     "dum_r":   ("pmos",   8.0,  0.18,  1, "ts",   "ts",   "ts"),
     # CMFB pair in split tail wells
-    "mpcs_a":  ("pmos",  48.0,  0.26,  6, "vcmc", "sns",  "ctsa"),
-    "mpcs_b":  ("pmos",  48.0,  0.26,  6, "vcmc", "sns",  "ctsa"),
-    "mpcr_a":  ("pmos",  48.0,  0.26,  6, "vcr",  "VCM",  "ctsb"),
-    "mpcr_b":  ("pmos",  48.0,  0.26,  6, "vcr",  "VCM",  "ctsb"),
+    "mpcs_a":  ("pmos",  24.0,  0.26,  3, "vcmc", "sns",  "ctsa"),
+    "mpcs_b":  ("pmos",  24.0,  0.26,  3, "vcmc", "sns",  "ctsa"),
+    "mpcr_a":  ("pmos",  24.0,  0.26,  3, "vcr",  "VCM",  "ctsb"),
+    "mpcr_b":  ("pmos",  24.0,  0.26,  3, "vcr",  "VCM",  "ctsb"),
     # folding cascodes, CMFB mirror input and its dummy
     "mnkp":    ("nmos",  24.0,  0.75,  2, "xp",   "vbnc", "fp"),
     "mnkn":    ("nmos",  24.0,  0.75,  2, "xn",   "vbnc", "fn"),

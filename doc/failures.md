@@ -37,6 +37,18 @@ simulations with the kit's models.
   repaired CMFB, Rz bypassed in both views gives 59.5 degrees of differential margin at tt
   but 47.5 degrees of common-mode margin, because the CM loop closes through the same
   compensated output stage. The planted Rz fault is judged on the common-mode row.
+- **Common-mode margin 49.7 degrees at fast_hot.** With the loop opened inside the CMFB
+  path (below), stage 1 at code 24 had 49.7 degrees at the sinks' gates and 50.0 at the
+  sense gates, crossing near 117 MHz (extracted op-amp, schematic blocks); tt 60.8. The
+  loop's phase sat near -130 degrees from 30 to 200 MHz, so a lower crossing alone did not
+  help: 1 kOhm between the split tails lowered the crossing 10 % and the margin at the
+  sinks by 1.2 degrees (op-amp alone, schematic). The lag came from the sense node: the
+  96 um pair's 100 fF of gate capacitance against the 0.1 pF bypass caps put the sense
+  network's pole near 27 MHz, under its zero near 40 MHz. The pair is now 48 um (60 fF, gm 0.94 mS for 1.15 at
+  tt): 54.6 degrees at fast_hot, 65.3 at tt, 74.2 at slow_cold and at least 53.7 at the
+  crossing corners (extracted op-amp in both stages). Larger bypass caps alone (12 um
+  square) gave 55.0 on the schematic op-amp at fast_hot but raised the crossing to
+  165 MHz, and were not taken.
 
 ## Op-amp layout (layout/pga_opamp.py)
 
@@ -245,8 +257,19 @@ simulations with the kit's models.
   fail on a missing image or a port mismatch.
 - **Common-mode loop read at the wrong point.** A break at the op-amp outputs leaves the CMFB
   loop, which senses inside the cell, closed; the first reading was the small ladder
-  common-mode path (T = -0.03). The stability bench now injects in series with each op-amp's
-  VCM input and takes T = H/(1 - H) from the sense node.
+  common-mode path (T = -0.03). The bench then injected in series with each op-amp's VCM
+  input and took T = H/(1 - H) from the sense node (next entry).
+- **Common-mode margin 65.5 degrees where the loop had 49.7.** The estimate T = H/(1 - H)
+  holds only where the reference enters the loop as the sensed common mode does. The
+  reference device drains into the dummy diode and reaches vcmc only through the 330 Ohm
+  tie between the split tails, so H was not T/(1 + T): |T| read 68 at low frequency, and
+  the margin 65.5 degrees at fast_hot. The stability and op-amp loop benches now run a copy
+  of the op-amp with the CMFB loop opened at the sense pair's gates and at the controlled
+  sinks' gates (meas/loops.py), inject voltage and current at each and take the worse
+  break. With the CMFB opened the first stage keeps a positive common-mode loop through
+  the tail's output conductance (an ideal tail turns Tv at the sense gates from -100 to
+  +2600 at tt), so the opened system has one right-half-plane pole, T starts at -180
+  degrees, and the margin is read from -180.
 - **Operating points at slow_cold falling back to a transient one.** At -40 C the sparse
   solver's Newton, gmin and source stepping all failed on several static decks (singular
   matrices at the internal nodes of the 1 MOhm rhigh segments of R3s), and ngspice silently
