@@ -150,10 +150,14 @@ ngspice then silently takes a pseudo-transient one. The static decks therefore u
 figure is read (offset, dcoc, hd3; 0.04 mV at the output), 1 GOhm in the latch bench
 (final common mode moved by about 3 mV) and in the scripted AC decks (1 MHz gains moved
 by under 0.001 dB). Every static run fails if the
-pseudo-transient fallback appears in its log. The test-mode transient has a 1 TOhm shunt
-on every node, because two mismatch samples stopped at its first tap closure without it
-(a held C0 moves by under 0.1 fC in a millisecond). The noise bench keeps the sparse solver,
-because KLU breaks `.noise`.
+pseudo-transient fallback appears in its log. Every operating point goes straight to gmin
+stepping (`noopiter`): the direct Newton attempt failed on every whole-PGA deck and, with
+1000 iterations allowed, took two thirds of each AC run. The test-mode transient has a
+1 TOhm shunt on every node, because two mismatch samples stopped at its first tap closure
+without it (a held C0 moves by under 0.1 fC in a millisecond). The cause, a stage with no
+tap closed at the operating point, is now removed in the ladder (section 1); the shunt
+was kept, and the mismatch run has not been repeated without it. The noise bench keeps
+the sparse solver, because KLU breaks `.noise`.
 
 Input-referred noise is estimated from `.noise`, which ngspice offers without periodic
 analysis. The source resistors are noiseless there.
@@ -163,11 +167,13 @@ analysis. The source resistors are noiseless there.
 Some records are too long for CI and are made by make targets that run `signoff sim`,
 on `records/crossings.toml` or, for the model bench, on `signoff/driftcancel.toml`. Each
 writes its document with `tools/record_doc.py` or `tools/model_records.py`, naming the
-commit it ran on, and keeps every miss in it.
+commit it ran on, and keeps every miss in it. The test-mode mismatch record was made
+before the quiet transconductor, the registered sequencer and the reworked op-amp layout,
+and has not been made again.
 
 | Command | Record |
 |---|---|
 | `make crossings` | `doc/crossings.md`: each block's shortest bench and the whole-PGA benches at the crossings of process, supply, temperature and passives, and at sf and fs |
 | `make testmode-mismatch` | `doc/testmode_mismatch.md`: the testmode bench over 10 fixed-seed mismatch samples at tt and slow_cold |
-| `make model-records` | `doc/model_records.md`: on the model, with parameters from the model bench at tt, slow_cold and fast_hot: the high-pass response in slow, fast and hold mode, a 64-period HD3 spectrum, the two-tone IM3 and the slow-mode settling after a step from 0 to 48 dB |
+| `make model-records` | `doc/model_records.md`: on the model, with parameters from the model bench at tt, slow_cold and fast_hot: the high-pass response in slow, fast and hold mode, a 64-period HD3 spectrum beside the transistor hd3 bench, the two-tone IM3, the slow-mode settling after a step from 0 to 48 dB, and the model figures that the planted fault gm_degeneration_long moves |
 | `make datasheet` | the datasheet's curves in `doc/`: gain of every code and the settling step on transistors at tt, spectrum and high-pass response from the model records |

@@ -53,6 +53,13 @@ The code is split between the stages so that stage 1 takes the gain first, which
 the input-referred noise low at high gain. Stage 1 uses tap min(code, 12) and stage 2
 tap max(code - 12, 0), so the gain is 2 dB per code in every case.
 
+Every gain figure of this datasheet is taken at the input pins INP and INN. The input
+resistance per side is stage 1's R1 = 20 kOhm / (1 + G1), where G1 is stage 1's gain
+as a ratio: about 10 kOhm at code 0 and about 1.2 kOhm from code 12 up. A source
+resistance Rs per side lowers the gain by 20 log(1 + Rs/R1), so with the 1 kOhm source of
+section 3 the steps of codes 0 to 12 are smaller than 2 dB and the gains from code 12 up
+lose about 5 dB.
+
 | Code | Stage 1 | Stage 2 | Gain (dB) |
 |---|---|---|---|
 | 0 to 12 | tap = code | tap 0 | 2 x code |
@@ -64,7 +71,9 @@ tap max(code - 12, 0), so the gain is 2 dB per code in every case.
 The sequencer (rtl/dc_seq.sv) takes GAIN, TEST and the release of RSTN through two-flop
 synchronisers, because the pins have no timing to CLK. A code is taken only when two
 synchronised samples agree, and SEL1, SEL2 and FAST leave the sequencer from registers of
-their own, so the taps never pass through a third code on the way. Its timing is given in
+their own, so the taps never pass through a third code on the way, as long as every GAIN
+bit changes within one clock period (50 ns) of the others; a wider skew can put an
+intermediate code on the taps, with a fast window of its own. Its timing is given in
 the following table, at 20 MHz. SEL reaches the pins within 2 ns of the clock edge at the
 slow corner.
 
