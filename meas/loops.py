@@ -21,7 +21,7 @@ import re
 
 import numpy as np
 
-from .waves import MeasurementError
+from .waves import MeasurementError, read_wrdata
 
 # break name: (driver net, gate net, which devices move, voltage and current source)
 CMFB_BREAKS = {
@@ -107,17 +107,8 @@ def open_cmfb(text, name="pga_opamp", new="pga_opamp_cmx"):
 
 def read_ratio(path):
     """A complex return ratio written as `wrdata FILE real(r) imag(r)`: (freq, r)."""
-    if not os.path.exists(path):
-        raise MeasurementError(f"{path}: missing")
-    try:
-        raw = np.loadtxt(path, ndmin=2)
-    except ValueError as err:
-        raise MeasurementError(f"{path}: unreadable ({err})") from err
-    if raw.shape[1] != 4 or raw.shape[0] < 2:
-        raise MeasurementError(f"{path}: expected 4 columns and two rows or more")
-    if not np.all(np.isfinite(raw)) or not np.array_equal(raw[:, 0], raw[:, 2]):
-        raise MeasurementError(f"{path}: non-finite values or two frequency axes")
-    return raw[:, 0], raw[:, 1] + 1j * raw[:, 3]
+    freq, parts = read_wrdata(path, ["re", "im"])
+    return freq, parts["re"] + 1j * parts["im"]
 
 
 def loop_gain(folder, name):

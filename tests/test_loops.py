@@ -6,7 +6,7 @@ import os
 import numpy as np
 import pytest
 
-from meas.loops import double_injection, open_cmfb, subckt
+from meas.loops import double_injection, loop_gain, open_cmfb, subckt
 from meas.waves import MeasurementError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -70,3 +70,31 @@ def test_subckt_missing_or_twice():
         subckt(read("cmfb_opamp.spice") * 2, "pga_opamp")
     with pytest.raises(MeasurementError):
         subckt(".subckt pga_opamp A B\nR1 A B 1k\n", "pga_opamp")
+
+
+def write_ratio(path, freq, ratio):
+    rows = np.column_stack([freq, ratio.real, freq, ratio.imag])
+    np.savetxt(path, rows)
+
+
+def test_loop_gain_from_files(tmp_path):
+    freq = np.logspace(3, 9, 25)
+    t = 500 / (1 + 1j * freq / 1e5) / (1 + 1j * freq / 1e8)
+    tv, ti = return_ratios(t, 0.7 + 0.2j)
+    write_ratio(tmp_path / "cm_v.wrdata", freq, tv)
+    write_ratio(tmp_path / "cm_i.wrdata", freq, ti)
+    f, got = loop_gain(str(tmp_path), "cm")
+    assert np.allclose(f, freq) and np.allclose(got, t, rtol=1e-6)
+
+
+def test_loop_gain_missing_or_garbled(tmp_path):
+    freq = np.logspace(3, 9, 25)
+    write_ratio(tmp_path / "cm_v.wrdata", freq, np.ones(25) + 0j)
+    with pytest.raises(MeasurementError):
+        loop_gain(str(tmp_path), "cm")
+    (tmp_path / "cm_i.wrdata").write_text("1e3 2.0 1e3\n")
+    with pytest.raises(MeasurementError):
+        loop_gain(str(tmp_path), "cm")
+    write_ratio(tmp_path / "cm_i.wrdata", freq * 1.01, np.ones(25) + 0j)
+    with pytest.raises(MeasurementError):
+        loop_gain(str(tmp_path), "cm")
