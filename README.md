@@ -45,54 +45,63 @@ Configuration `signoff/driftcancel.toml`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| largest \|G(k+1) - G(k) - 2 dB\| over the 24 steps, at 1 MHz, slow mode, at the input pins | at most 0.3 | 0.035551 | dB | fast_hot | 0.028425 | 0.035551 | met on the schematic |
-| -3 dB bandwidth at the 48 dB code, with the extracted op-amp once it is drawn | at least 5 | 9.344 | MHz | slow_cold | 9.344 | 10.834 | met on the schematic |
-| HD3 at the 48 dB code, 1 MHz, 0.6 Vppd differential output, from a transient | at most -46 | -70.827 | dBc | slow_cold | -76.69 | -70.827 | met on the schematic |
-| stretch: HD3 at the 48 dB code, 1 MHz, 0.6 Vppd | at most -55 | -70.827 | dBc | slow_cold | -76.69 | -70.827 | met on the schematic (stretch) |
-| \|output DC offset\| at the 48 dB code, untrimmed, 10 mV differential DC at the input pins, slow mode, every mismatch sample | at most 50 | 20.494 | mV | fast_hot sample 6 | 0.53319 | 20.494 | met on the schematic |
-| mean VDD current over the last microsecond of a transient, clock running | at most 5 | 3.6795 | mA | tt | 3.6795 | 3.6795 | met on the schematic |
-| gain step 0 to 48 dB in fast mode, 10 mV differential DC at the input: time after the code change until the output stays within 20 mV of its final DC | at most 3 | 1.8483 | us | slow_cold | 0.89578 | 1.8483 | met on the schematic |
-| test mode (R3 open, C0 holding): worst \|DC gain from two input levels - 1 MHz AC gain\| over the 25 codes | at most 0.3 | 0.11155 | dB | fast_hot | 0.019818 | 0.11155 | met on the schematic |
-| stretch: input-referred noise at 1 MHz, 48 dB, slow mode, source resistors noiseless, from .noise | at most 15 | 37.926 | nV/rtHz | slow_cold | 36.244 | 37.926 | missed on the schematic (stretch) |
-| DC loop gain Gm*R2 of the DC-offset loop at the stage's highest gain, the smaller of the two stages | at least 10 | 14.023 |  | fast_hot | 14.023 | 17.509 | met on the schematic |
-| differential loop phase margin of each stage's op-amp, worst over both stages at codes 0, 12 and 24 | at least 50 | 68.601 | deg | fast_hot | 68.601 | 76.106 | met on the schematic |
-| common-mode feedback loop phase margin, worst over both op-amps | at least 50 | 65.512 | deg | fast_hot | 65.512 | 87.219 | met on the schematic |
-| DC-offset loop phase margin in fast mode at the 48 dB code, worst over both stages | at least 60 | 83.461 | deg | fast_hot | 83.461 | 89.389 | met on the schematic |
-| time from VDD reaching 90% until both outputs are within 20 mV of their final DC and common mode | at most 10 | 0 | us | tt | 0 | 0 | met on the schematic |
-| whole IP with its logic acting: codes stepped through the GAIN pins, worst \|gain at 1 MHz - 2*code dB\| from the transient | at most 0.5 | 0.15424 | dB | tt | 0.15424 | 0.15424 | met on the schematic |
-| whole IP with its logic acting, at every corner | at most 1 | 0.15424 | dB | tt | 0.13497 | 0.15424 | met on the schematic |
-| \|model gain - transistor gain\| at 1 MHz and the 48 dB code; model parameters from block simulations at the same corner | at most 0.5 | 0.0017799 | dB | tt | 6.9011e-06 | 0.0017799 | met on the schematic |
+| largest \|G(k+1) - G(k) - 2 dB\| over the 24 steps, at 1 MHz, slow mode, at the input pins | at most 0.3 | 0.034836 | dB | fast_hot | 0.027867 | 0.034836 | met on the schematic |
+| -3 dB bandwidth at the 48 dB code, with the extracted op-amp once it is drawn | at least 5 | 9.6952 | MHz | slow_cold | 9.6952 | 11.35 | met on the schematic |
+| HD3 at the 48 dB code, 1 MHz, 0.6 Vppd differential output, from a transient | at most -46 | -70.888 | dBc | slow_cold | -76.822 | -70.888 | met on the schematic |
+| stretch: HD3 at the 48 dB code, 1 MHz, 0.6 Vppd | at most -55 | -70.888 | dBc | slow_cold | -76.822 | -70.888 | met on the schematic (stretch) |
+| \|output DC offset\| at the 48 dB code, untrimmed, 10 mV differential DC at the input pins, slow mode, every mismatch sample | at most 50 | 19.658 | mV | fast_hot sample 11 | 0.15012 | 19.658 | met on the schematic |
+| mean VDD current over the last microsecond of a transient, clock running | at most 5 | 4.565 | mA | tt | 4.565 | 4.565 | met on the schematic |
+| gain step 0 to 48 dB in fast mode, 10 mV differential DC at the input: time after the code change until the output stays within 20 mV of its final DC | at most 3 | 2.2083 | us | slow_cold | 1.0059 | 2.2083 | met on the schematic |
+| test mode (R3 open, C0 holding): worst \|DC gain from two input levels - 1 MHz AC gain\| over the 25 codes | at most 0.3 | 0.099121 | dB | fast_hot | 0.020722 | 0.099121 | met on the schematic |
+| stretch: input-referred noise at 1 MHz, 48 dB, slow mode, source resistors noiseless, from .noise | at most 15 | 14.271 | nV/rtHz | fast_hot | 14.002 | 14.271 | met on the schematic (stretch) |
+| DC loop gain Gm*R2 of the DC-offset loop at the stage's highest gain, the smaller of the two stages | at least 10 | 14.414 |  | fast_hot | 14.414 | 16.827 | met on the schematic |
+| differential loop phase margin of each stage's op-amp, worst over both stages at codes 0, 12 and 24 | at least 50 | 68.96 | deg | fast_hot | 68.96 | 76.452 | met on the schematic |
+| common-mode feedback loop phase margin, worst over both op-amps, from the loop gain with the loop opened inside the CMFB path by double injection (not from the closed-loop response to VCM) | at least 50 | 54.638 | deg | fast_hot | 54.638 | 74.244 | met on the schematic |
+| DC-offset loop phase margin in fast mode at the 48 dB code, worst over both stages | at least 60 | 81 | deg | fast_hot | 81 | 88.796 | met on the schematic |
+| time from VDD reaching 90% until the output common mode is within 20 mV of VCM and the differential output within 20 mV of zero, and stays there; a run that never gets there counts its whole transient | at most 10 | 0 | us | tt | 0 | 0 | met on the schematic |
+| whole IP with its logic acting: codes stepped through the GAIN pins, worst \|gain at 1 MHz - 2*code dB\| from the transient | at most 0.5 | 0.12511 | dB | tt | 0.12511 | 0.12511 | met on the schematic |
+| whole IP with its logic acting, at every corner | at most 1 | 0.14434 | dB | fast_hot | 0.050952 | 0.14434 | met on the schematic |
+| \|model gain - transistor gain\| at 1 MHz and the 48 dB code; model parameters from block simulations at the same corner | at most 0.5 | 0.0031909 | dB | slow_cold | 0.001038 | 0.0031909 | met on the schematic |
 | failed checks of the sequencer's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset in the Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
-| violations left after detailed routing of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
-| flow_setup_slow | at least 0 | 27.63 | ns | tt | 27.63 | 27.63 | met |
-| flow_hold_slow | at least 0 | 0.6196 | ns | tt | 0.6196 | 0.6196 | met |
-| flow_setup_fast | at least 0 | 28.85 | ns | tt | 28.85 | 28.85 | met |
-| flow_hold_fast | at least 0 | 0.198 | ns | tt | 0.198 | 0.198 | met |
-| differential loop phase margin at typical, worst over both stages at codes 0, 12 and 24 | at least 60 | 72.739 | deg | tt | 72.739 | 72.739 | met on the schematic |
-| operating point started with every output at 1.1 V: output common mode from VCM, code 0 | at most 50 | 40.551 | mV | slow_cold | 0.18362 | 40.551 | met on the schematic |
-| op-amp open-loop HD3 at 0.3 Vpk differential, 1 MHz, into its stage-1 load | at most -40 | -50.331 | dBc | slow_cold | -51.991 | -50.331 | met |
-| op-amp DC gain loaded by 1.05 kOhm per side | at least 52 | 58.46 | dB | fast_hot | 58.46 | 62.598 | met |
-| op-amp DC gain loaded by 1.05 kOhm per side, typical | at least 58 | 60.781 | dB | tt | 60.781 | 60.781 | met |
+| violations after detailed routing of the sequencer: the router's own check and the kit's KLayout DRC deck | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack of the routed sequencer at the slow Liberty corner, 5% derate, 50 ns clock | at least 0 | 37.756 | ns | tt | 37.756 | 37.756 | met |
+| worst hold slack of the routed sequencer at the slow Liberty corner, 5% derate, 50 ns clock | at least 0 | 1.1125 | ns | tt | 1.1125 | 1.1125 | met |
+| worst setup slack of the routed sequencer at the fast Liberty corner, 5% derate, 50 ns clock | at least 0 | 38.91 | ns | tt | 38.91 | 38.91 | met |
+| worst hold slack of the routed sequencer at the fast Liberty corner, 5% derate, 50 ns clock | at least 0 | 0.4014 | ns | tt | 0.4014 | 0.4014 | met |
+| \|I-channel gain - Q-channel gain\| at 1 MHz, slow mode, worst over the 25 codes, I and Q sharing one sequencer, every mismatch sample | at most 0.1 |  | dB |  |  |  | not measured |
+| differential loop phase margin at typical, worst over both stages at codes 0, 12 and 24 | at least 60 | 73.031 | deg | tt | 73.031 | 73.031 | met on the schematic |
+| operating point started with every output at 1.1 V: output common mode from VCM, code 0 | at most 50 | 3.834 | mV | slow_cold | 1.3553 | 3.834 | met on the schematic |
+| op-amp open-loop HD3 at 0.3 Vpk differential, 1 MHz, into its stage-1 load | at most -40 | -49.912 | dBc | slow_cold | -51.73 | -49.912 | met |
+| op-amp DC gain loaded by 1.05 kOhm per side | at least 52 | 58.474 | dB | fast_hot | 58.474 | 62.597 | met |
+| op-amp DC gain loaded by 1.05 kOhm per side, typical | at least 58 | 60.779 | dB | tt | 60.779 | 60.779 | met |
 | ladder tap ratios: worst step error with an ideal amplifier, 20 k and 40 k strings | at most 0.1 | 0.0044823 | dB | fast_hot | 4.8144e-05 | 0.0044823 | met on the schematic |
 | d_cosim transient: reset decode, fast windows, make-before-break overlap and taps right | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | failed checks of the sequencer's testbench on the routed netlist | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset on the routed netlist | at most 0 | 0 |  | tt | 0 | 0 | met |
-| \|output common mode - VCM\| at the 48 dB code in the offset bench, every mismatch sample | at most 30 | 8.3231 | mV | fast_hot sample 9 | 0.072068 | 8.3231 | met on the schematic |
+| stage-1 transconductor alone: differential output noise current at 1 MHz into 100 ohm loads, inside the share of 15 nV/rtHz at the PGA input that the op-amp and ladder leave at fast_hot (8.7 pA/rtHz through 1.24 kOhm); the noise rows hold the total at every corner | at most 8 | 7.8776 | pA/rtHz | fast_hot | 6.0533 | 7.8776 | met on the schematic |
+| input-referred noise at 1 MHz, 48 dB, slow mode, source resistors noiseless, from .noise, typical | at most 15 | 14.002 | nV/rtHz | tt | 14.002 | 14.002 | met on the schematic |
+| \|output common mode - VCM\| at the 48 dB code in the offset bench, every mismatch sample | at most 30 | 13.169 | mV | fast_hot sample 6 | 0.063621 | 13.169 | met on the schematic |
+| \|model - transistors\| of the slow-mode high-pass corner at 48 dB, 3 dB under the passband peak, over the transistors' figure | at most 10 | 3.3891 | % | slow_cold | 0.17106 | 3.3891 | met on the schematic |
+| \|model - transistors\| of the fast-mode high-pass corner at 48 dB, 3 dB under the passband peak, over the transistors' figure | at most 10 | 4.0733 | % | tt | 0.62973 | 4.0733 | met on the schematic |
+| \|model - transistors\| of the -3 dB bandwidth at 48 dB, slow mode, from the passband peak, over the transistors' figure | at most 10 | 1.4552 | % | fast_hot | 0.87463 | 1.4552 | met on the schematic |
+| settling_fast with the input DC reversed (-10 mV per side at the source): time after the code change until the output stays within 20 mV of its final DC | at most 3 | 2.2083 | us | slow_cold | 1.0059 | 2.2083 | met on the schematic |
 | time for C0 leakage, outputs displaced 0.15 V both ways, to move stage 1's C0 by 2 fC (0.3 dB of test-mode gain at 48 dB) | at least 1 | 4.8455 | ms | fast_hot | 4.8455 | 402.49 | met on the schematic |
-| stage-1 filter and transconductor in test mode, C0 holding 50 mV, outputs moved 0.15 V apart, together and apart in fast mode: time until the transconductor's differential output current has moved by what 2 fC on C0 would make; a case that never gets there counts the whole 5 ms transient | at least 1 | 2.3316 | ms | fast_hot | 2.3316 | 4.995 | met on the schematic |
+| stage-1 filter and transconductor in test mode, C0 holding 50 mV, outputs moved 0.15 V apart, together and apart in fast mode: time until the transconductor's differential output current has moved by what 2 fC on C0 would make; a case that never gets there counts the whole 5 ms transient | at least 1 | 1.9334 | ms | fast_hot | 1.9334 | 4.995 | met on the schematic |
 
 Configuration `signoff/pga_opamp.toml`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| differential phase margin of the op-amp alone in kit resistors equal to the 0 dB network (10 k and 10 k per side), loaded as stage 2 | at least 50 | 74.334 | deg | fast_hot | 74.334 | 80.72 | met |
+| differential phase margin of the op-amp alone in kit resistors equal to the 0 dB network (10 k and 10 k per side), loaded as stage 2 | at least 50 | 75.311 | deg | fast_hot | 75.311 | 81.451 | met |
 
-Run: CI run of .ci/run on a clean clone of commit 2b80b51 with an empty HOME, 2026-12-23; the op-amp is its extracted layout in both stages, every other block a schematic. CPU time of both `signoff run` commands: 196 CPU-minutes.
+Run: CI run of .ci/run on a clean clone of commit ac3e1e2 with an empty HOME, 2026-12-24; the op-amp is its extracted layout in both stages, every other block a schematic. CPU time of both `signoff run` commands: 156 CPU-minutes.
 <!-- table end -->
 
-In that run both configurations ended `SIGNOFF PASS`. Figures not yet met (the noise
-stretch row and the CPU budget) are listed in `signoff/pending`, which CI prints.
+In that run `signoff/pga_opamp.toml` ended `SIGNOFF PASS` and `signoff/driftcancel.toml`
+`SIGNOFF OPEN`: its one failing row, iq_gain_mismatch, is not built yet (there is no
+matched Q channel). That row and the CPU budget are listed in `signoff/pending`, which CI
+prints.
 
 ## 3. Use
 
@@ -113,10 +122,10 @@ machine, not in this repository. Its last line is the verdict, and only `SIGNOFF
 is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 The run whose table is shown took the CPU time stated under the table, measured as the
-user and system time of both `signoff run` commands, and 31 minutes on 8 cores. The CPU
-time is over the design's budget of 150 CPU-minutes, because the extracted op-amps double
-the test-mode transient (about 13 minutes at each corner), and the model bench with its
-planted fault adds about 15 CPU-minutes; it is listed in `signoff/pending`.
+user and system time of both `signoff run` commands, and 28 minutes on 8 cores. The CPU
+time is over the design's budget of 150 CPU-minutes, because the test-mode and function
+transients, with the extracted op-amps and the co-simulated logic, take about 9.5 and 10
+minutes at each corner; it is listed in `signoff/pending`.
 
 ## 4. Repository
 
